@@ -1,0 +1,1 @@
+"""nakedflash benches and trim procedure."""

@@ -1,0 +1,254 @@
+"""Bench rigs: the circuit under test with its sources, run one clock cycle at a time."""
+
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice, search
+
+sys.path.insert(0, str(ngspice.ROOT / "scripts"))
+import make_top  # noqa: E402
+
+VCM = 0.75
+VREFP = 0.925
+VREFN = 0.575
+PERIOD = 5e-9
+FIRST_EDGE = 1e-9
+EDGE = 80e-12
+BITS = 6
+
+
+@dataclass
+class Context:
+    """Where a bench runs and at which conditions, from signoff or from the bench's own defaults."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    seed: int | None
+    own: bool
+
+    @classmethod
+    def from_environment(cls, bench, cells=ngspice.LEAF_CELLS):
+        env = os.environ
+        if env.get("SIGNOFF_HEADER"):
+            seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None
+            return cls(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                       env.get("SIGNOFF_CORNER", "tt"), env.get("SIGNOFF_PROCESS", "tt"),
+                       float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), seed, False)
+        process = env.get("NAKEDFLASH_PROCESS", "tt")
+        vdd = float(env.get("NAKEDFLASH_VDD", "1.2"))
+        temp = float(env.get("NAKEDFLASH_TEMP", "27"))
+        seed = int(env["NAKEDFLASH_SEED"]) if env.get("NAKEDFLASH_SEED") else None
+        folder = ngspice.ROOT / "build" / "run" / bench / f"{process}_{vdd:g}V_{temp:g}C" / (f"s{seed}" if seed else "nominal")
+        header = ngspice.own_header(folder, process, temp, vdd, seed)
+        netlist = ngspice.own_netlist(folder, cells)
+        return cls(folder, header, netlist, process, process, vdd, temp, seed, True)
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def edge(cycle, period=PERIOD):
+    return FIRST_EDGE + cycle * period
+
+
+def clock_lines(period=PERIOD):
+    width = period / 2 - EDGE
+    return [f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {period:.4e})",
+            "rclk clk_source clk 100"]
+
+
+def supply_lines():
+    return ["vsupply vdd 0 {vdd}", "vground vss 0 0",
+            f"vrp refp_source 0 {VREFP}", "rrp refp_source vrefp 100",
+            f"vrn refn_source 0 {VREFN}", "rrn refn_source vrefn 100"]
+
+
+def trim_lines(slices, codes):
+    lines = []
+    for n, code in zip(slices, codes):
+        for bit, level in enumerate(search.two_complement_bits(code)):
+            lines.append(f"vt_{n:02d}_{bit} ts_{n:02d}_{bit} 0 {{{'vdd' if level else 0}}}")
+            lines.append(f"rt_{n:02d}_{bit} ts_{n:02d}_{bit} trim_{n:02d}_{bit} 1k")
+    return lines
+
+
+def trim_settings(slices, codes, vdd):
+    return {f"vt_{n:02d}_{bit}": vdd * level
+            for n, code in zip(slices, codes) for bit, level in enumerate(search.two_complement_bits(code))}
+
+
+def slices_block(slices, inputs):
+    """Slices, latches and the clock driver for a subset of slice indices, each with its own input pair."""
+    lines = ["xclock clk clkr clke clk_reg vdd vss clock_driver"]
+    for n in slices:
+        vinp, vinn = inputs(n)
+        lines.append(make_top.slice_line(n, vinp, vinn))
+        lines.append(make_top.latch_line(n))
+        lines.append(f"xload{n:02d} load_{n:02d} therm_{n:02d} vdd vss sg13g2_inv_1")
+        lines.append(f"cwtherm{n:02d} therm_{n:02d} vss 8f")
+    lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkr clkr vss 100f", "cwclke clke vss 100f"]
+    return lines
+
+
+class Rig:
+    """One paused transient of slices with their own inputs through a source resistance each."""
+
+    def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
+                 cycles=40, extra_lines=(), saves=(), period=PERIOD):
+        self.context = context
+        self.period = period
+        self.slices = list(slices)
+        self.cycles = cycles
+        self.cycle = 0
+        self.vdd = context.vdd
+        self.levels = list(levels)
+        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}"]
+        lines += extra_lines
+        if body == "fixture":
+            if self.slices != list(range(make_top.SLICES)):
+                raise ValueError("the fixture holds all fifteen slices")
+            lines.append(f".include {ngspice.ROOT / 'benches' / 'fixture.spice'}")
+            nodes = " ".join(f"vinp_{n:02d} vinn_{n:02d}" for n in self.slices)
+            trims = " ".join(f"trim_{n:02d}_{bit}" for n in self.slices for bit in range(BITS))
+            therms = " ".join(f"therm_{n:02d}" for n in self.slices)
+            lines.append(f"xf {nodes} vrefp vrefn clk {trims} {therms} vdd vss fixture")
+            self.prefix = "xf."
+        else:
+            lines += slices_block(self.slices, lambda n: (f"vinp_{n:02d}", f"vinn_{n:02d}"))
+            self.prefix = ""
+        for n, level in zip(self.slices, self.levels):
+            lines += [f"vip_{n:02d} ip_{n:02d} 0 {VCM + level / 2:.9g}", f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
+                      f"vin_{n:02d} in_{n:02d} 0 {VCM - level / 2:.9g}", f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
+        lines += supply_lines() + clock_lines(period) + trim_lines(self.slices, codes)
+        saves = [f"v(therm_{n:02d})" for n in self.slices] + list(saves)
+        lines.append(".save " + " ".join(saves))
+        lines.append(".end")
+        self.session = ngspice.Session("\n".join(lines) + "\n", context.folder / name, name)
+        self.stop = self.edge(cycles) + period
+
+    def edge(self, cycle):
+        return edge(cycle, self.period)
+
+    def run_cycle(self):
+        """Run to the reset phase after the next decision, and return every slice's latched decision."""
+        self.session.run_to(self.edge(self.cycle) + 0.6 * self.period, self.stop)
+        therms = self.session.values([f"v(therm_{n:02d})" for n in self.slices])
+        self.cycle += 1
+        if self.cycle > self.cycles:
+            raise ngspice.SimulationError(f"{self.session.folder}: more cycles than the planned {self.cycles}")
+        return [level > self.vdd / 2 for level in therms]
+
+    def set_levels(self, levels):
+        self.levels = list(levels)
+        settings = {}
+        for n, level in zip(self.slices, self.levels):
+            settings[f"vip_{n:02d}"] = VCM + level / 2
+            settings[f"vin_{n:02d}"] = VCM - level / 2
+        self.session.alter(settings)
+
+    def set_codes(self, codes):
+        self.session.alter(trim_settings(self.slices, codes, self.vdd))
+
+    def decide_levels(self, levels):
+        self.set_levels(levels)
+        return self.run_cycle()
+
+    def decide_codes(self, codes):
+        self.set_codes(codes)
+        return self.run_cycle()
+
+    def peak(self, vector, cycle):
+        """Largest value of a saved vector while the slices evaluate in the given cycle."""
+        return self.session.measure("max", vector, self.edge(cycle), self.edge(cycle) + self.period / 2)
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def check_temperature(fixture, temp):
+    if fixture.session.temperature is None or abs(fixture.session.temperature - temp) > 0.01:
+        raise ngspice.SimulationError(f"{fixture.session.folder}: ran at {fixture.session.temperature} C, not {temp} C")
+
+
+def ideal(n):
+    return search.ideal_threshold(n)
+
+
+def child_seconds():
+    """CPU time of the finished ngspice runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Macro:
+    """The whole quantizer in one paused transient, with its input held for each cycle."""
+
+    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=()):
+        self.context = context
+        self.period = period
+        self.cycles = cycles
+        self.cycle = 0
+        self.vdd = context.vdd
+        slices = range(make_top.SLICES)
+        trims = " ".join(f"trim_{n:02d}_{bit}" for n in slices for bit in range(BITS))
+        therms = " ".join(f"therm_{n:02d}" for n in slices)
+        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}"]
+        lines += list(extra_lines)
+        lines.append(f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}")
+        lines.append(f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash")
+        lines += [f"vip ip 0 {VCM}", "rip ip vinp 200", f"vin in 0 {VCM}", "rin in vinn 200"]
+        lines += supply_lines() + clock_lines(period) + trim_lines(slices, codes)
+        lines += [f"cload{n:02d} therm_{n:02d} 0 10f" for n in slices]
+        lines += [f"xbuf{bit} pin_{bit} code_{bit} vdd vss sg13g2_buf_1" for bit in range(4)]
+        lines.append(".save " + " ".join(f"v(code_{bit})" for bit in range(4))
+                     + " v(vrefp) v(vrefn) v(vinp) v(vinn) i(vsupply) " + " ".join(f"v(therm_{n:02d})" for n in slices))
+        lines.append(".end")
+        self.session = ngspice.Session("\n".join(lines) + "\n", context.folder / name, name)
+        self.stop = self.edge(cycles) + period
+
+    def edge(self, cycle):
+        return edge(cycle, self.period)
+
+    def set_level(self, level):
+        self.session.alter({"vip": VCM + level / 2, "vin": VCM - level / 2})
+
+    def run_cycle(self, read_after, change_after=None, next_level=None):
+        """Run to read_after past the next rising clock edge and return the code at the pins.
+
+        The input moves to next_level at change_after, once this cycle's decision is made.
+        """
+        if next_level is not None:
+            self.session.run_to(self.edge(self.cycle) + change_after, self.stop)
+            self.set_level(next_level)
+        self.session.run_to(self.edge(self.cycle) + read_after, self.stop)
+        bits = self.session.values([f"v(code_{bit})" for bit in range(4)])
+        self.cycle += 1
+        return sum(1 << bit for bit, level in enumerate(bits) if level > self.vdd / 2)
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -1,0 +1,221 @@
+"""Threshold and trim searches."""
+
+import math
+import operator
+import random
+from dataclasses import dataclass
+
+SLICES = 15
+REFERENCE = 0.35
+TRIM_BITS = 6
+CODE_MIN = -32
+CODE_MAX = 31
+SIGN_BIT = 1 << (TRIM_BITS - 1)
+WORD_MAX = (1 << TRIM_BITS) - 1
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def ideal_threshold(index, reference=REFERENCE):
+    """Ideal threshold of slice index in volts, for a reference difference in volts."""
+    index = _integer(index, 0, SLICES - 1, "slice index")
+    return (2 * index - (SLICES - 1)) / (SLICES - 1) * reference
+
+
+def _integer(value, lowest, highest, what):
+    try:
+        number = operator.index(value)
+    except TypeError:
+        raise ValueError(f"{what} must be an integer, got {value!r}") from None
+    if isinstance(value, bool) or not lowest <= number <= highest:
+        raise ValueError(f"{what} must lie in {lowest}..{highest}, got {value!r}")
+    return number
+
+
+def word_bits(word):
+    """Split a six-bit pin word into bits (b0, ..., b5)."""
+    word = _integer(word, 0, WORD_MAX, "pin word")
+    return tuple((word >> bit) & 1 for bit in range(TRIM_BITS))
+
+
+def two_complement_bits(code):
+    """Pin bits (b0, ..., b5) of a trim code, two's complement with b5 the sign."""
+    code = _integer(code, CODE_MIN, CODE_MAX, "trim code")
+    return word_bits(code & WORD_MAX)
+
+
+def code_from_bits(bits):
+    """Trim code of the pin bits (b0, ..., b5)."""
+    bits = list(bits)
+    if len(bits) != TRIM_BITS:
+        raise ValueError(f"expected {TRIM_BITS} bits, got {len(bits)}")
+    word = 0
+    for bit, value in enumerate(bits):
+        if value not in (0, 1):
+            raise ValueError(f"bit b{bit} must be 0 or 1, got {value!r}")
+        word |= int(value) << bit
+    return word - (1 << TRIM_BITS) if word & SIGN_BIT else word
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    """Outcome of the trim search for one slice, held as offset binary u = c + 32."""
+
+    slice: int
+    u: int
+    out_of_range: bool = False
+
+    def __post_init__(self):
+        _integer(self.u, 0, WORD_MAX, "offset-binary code")
+
+    @property
+    def code(self):
+        return self.u - SIGN_BIT
+
+    @property
+    def pins(self):
+        return self.u ^ SIGN_BIT
+
+    @property
+    def bits(self):
+        return word_bits(self.pins)
+
+
+def _decisions(answer, count):
+    decisions = [bool(above) for above in answer]
+    if len(decisions) != count:
+        raise SearchError(f"expected {count} decisions, got {len(decisions)}")
+    return decisions
+
+
+def bisection_steps(low, high, resolution):
+    """Number of decisions that bisect the widest window down to resolution."""
+    if not resolution > 0:
+        raise ValueError(f"resolution must be positive, got {resolution!r}")
+    widest = max(top - bottom for bottom, top in zip(low, high))
+
+    # Allow for rounding where the ratio is an exact power of two
+    return max(1, math.ceil(math.log2(widest / resolution) - 1e-9))
+
+
+def bisect_thresholds(decide, low, high, resolution):
+    """Thresholds of all slices, bisected side by side with one decide call a step."""
+    low = [float(value) for value in low]
+    high = [float(value) for value in high]
+    count = len(low)
+    if count == 0 or len(high) != count:
+        raise ValueError(f"need one window a slice, got {count} lows and {len(high)} highs")
+    for index, (bottom, top) in enumerate(zip(low, high)):
+        if not bottom < top:
+            raise ValueError(f"slice {index}: window {bottom!r} to {top!r} is empty")
+    steps = bisection_steps(low, high, resolution)
+
+    went_above = [False] * count
+    went_below = [False] * count
+    for _ in range(steps):
+        # Decide every slice at its midpoint
+        levels = [(bottom + top) / 2 for bottom, top in zip(low, high)]
+        decisions = _decisions(decide(list(levels)), count)
+
+        # Keep the half that holds the threshold
+        for index, above in enumerate(decisions):
+            if above:
+                high[index] = levels[index]
+                went_above[index] = True
+            else:
+                low[index] = levels[index]
+                went_below[index] = True
+
+    # Reject slices that never turned inside their window
+    stuck = []
+    for index in range(count):
+        if not went_below[index]:
+            stuck.append(f"slice {index} below at every level, threshold may exceed the window")
+        elif not went_above[index]:
+            stuck.append(f"slice {index} above at every level, threshold may lie under the window")
+    if stuck:
+        raise SearchError("; ".join(stuck))
+
+    return [(bottom + top) / 2 for bottom, top in zip(low, high)]
+
+
+def trim_search(decide, slices=SLICES, majority=1):
+    """Production trim search in offset binary, all slices side by side.
+
+    decide(codes) takes one two's-complement code a slice, with the input
+    held at each slice's ideal threshold, and returns one decision a slice.
+    slices is the number of slices or a sequence of their indices.
+    """
+    try:
+        indices = list(range(operator.index(slices)))
+    except TypeError:
+        indices = list(slices)
+    count = len(indices)
+    if count == 0:
+        raise ValueError("no slices to trim")
+    majority = _integer(majority, 1, 99, "majority")
+    if majority % 2 == 0:
+        raise ValueError(f"majority must be odd to avoid ties, got {majority}")
+
+    offset_binary = [0] * count
+    last = [False] * count
+    for bit in reversed(range(TRIM_BITS)):
+        # Set the bit on trial
+        trial = [u | (1 << bit) for u in offset_binary]
+        codes = [u - SIGN_BIT for u in trial]
+
+        # Count the votes at the trial codes
+        votes = [0] * count
+        for _ in range(majority):
+            for index, above in enumerate(_decisions(decide(list(codes)), count)):
+                votes[index] += above
+
+        # Keep the bit where the threshold is still below the input
+        for index in range(count):
+            last[index] = votes[index] > majority // 2
+            if last[index]:
+                offset_binary[index] = trial[index]
+
+    # Flag codes pinned at an end whose last decision points outward
+    results = []
+    for index, u in enumerate(offset_binary):
+        beyond = (u == WORD_MAX and last[index]) or (u == 0 and not last[index])
+        results.append(TrimResult(indices[index], u, beyond))
+    return results
+
+
+class SyntheticSlice:
+    """Comparator slice with a threshold of ideal + offset + step * (c + 1/2)."""
+
+    def __init__(self, offset, step=0.0021, index=7, noise=0.0, seed=None):
+        self.offset = float(offset)
+        self.step = float(step)
+        self.index = index
+        self.ideal = ideal_threshold(index)
+        self.noise = float(noise)
+        self.random = random.Random(seed)
+
+    def threshold(self, code=0):
+        code = _integer(code, CODE_MIN, CODE_MAX, "trim code")
+        return self.ideal + self.offset + self.step * (code + 0.5)
+
+    def decide(self, level, code=0):
+        """True when the input level, plus any decision noise, is above the threshold."""
+        disturbance = self.random.gauss(0.0, self.noise) if self.noise else 0.0
+        return level + disturbance > self.threshold(code)
+
+
+def held_input_decider(slices):
+    """decide(codes) for trim_search, input held at each slice's ideal threshold."""
+    def decide(codes):
+        return [part.decide(part.ideal, code) for part, code in zip(slices, codes, strict=True)]
+    return decide
+
+
+def level_decider(slices, code=0):
+    """decide(levels) for bisect_thresholds, every slice at the same trim code."""
+    def decide(levels):
+        return [part.decide(level, code) for part, level in zip(slices, levels, strict=True)]
+    return decide

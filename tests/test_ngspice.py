@@ -1,0 +1,71 @@
+"""ngspice session and batch runner"""
+
+import math
+
+import pytest
+
+from nakedflash import ngspice
+
+RC = """* rc step
+v1 a 0 dc 0
+r1 a b 1k
+c1 b 0 1p
+.end
+"""
+
+
+def test_session_pauses_alters_and_resumes(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        assert session.values(["v(b)"]) == [pytest.approx(0.0, abs=1e-9)]
+        session.alter({"v1": 1.0})
+        session.run_to(2e-9, 10e-9, step="10p")
+        level = session.values(["v(b)"])[0]
+        assert level == pytest.approx(1 - math.exp(-1), abs=5e-3)
+        assert session.temperature == pytest.approx(27.0)
+
+
+def test_session_crossing_has_the_rc_delay(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        session.alter({"v1": 1.0})
+        session.run_to(6e-9, 10e-9, step="10p")
+        crossing = session.when("v(b)", 0.5, True, 1e-9)
+        assert crossing - 1e-9 == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+        with pytest.raises(ngspice.SimulationError):
+            session.when("v(b)", 0.5, False, 1e-9)
+
+
+def test_session_refuses_a_pause_in_the_past(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(2e-9, 10e-9, step="10p")
+        with pytest.raises(ngspice.SimulationError):
+            session.run_to(1e-9, 10e-9, step="10p")
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    broken = RC.replace("r1 a b 1k", "x1 a b missing_cell")
+    with pytest.raises(ngspice.SimulationError):
+        with ngspice.Session(broken, tmp_path, "broken") as session:
+            session.run_to(1e-9, 10e-9)
+
+
+def test_session_fails_on_an_unknown_vector(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        with pytest.raises(ngspice.SimulationError):
+            session.values(["v(nowhere)"])
+
+
+def test_batch_returns_the_log_and_fails_on_errors(tmp_path):
+    text = ngspice.run_batch(RC.replace("dc 0", "dc 0.5").replace(".end", ".control\nop\nprint v(b)\n.endc\n.end"),
+                             tmp_path, "ok")
+    assert "v(b) = 5.0000000000e-01" in text
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_batch(RC.replace("c1 b 0 1p", "c1 b 0 {undefined_value}").replace(".end", ".op\n.end"), tmp_path, "bad")
+
+
+def test_check_names_the_failing_line():
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        ngspice.check("ok\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "here")
+    ngspice.check("Doing analysis at TEMP = 27\nNo. of Data Rows : 10\n", "here")

@@ -1,0 +1,81 @@
+# nakedflash
+
+nakedflash is a 4-bit differential flash quantizer hard macro for IHP SG13G2 at 1.2 V, converting at 200 MS/s. It is the multibit quantizer of a second-order continuous-time delta-sigma receive ADC for a wearable ultrasound patch. It has no resistor ladder and no switched capacitor. Each of its fifteen slices is a dynamic Lewis-Gray comparator whose threshold is set by banks of triode sg13_lv nMOS units, and a 6-bit trim bank in the same banks moves every threshold by steps of about 2 mV so that production trim can bring it within 10 mV of ideal.
+
+This release is the first cut on transistors at the typical corner. Every block exists as transistors and the whole macro converts, but several rows of the specification are still open (see [Results](#results) and `signoff/pending`). The slice layout, the real-number model and the trim controller are not built yet.
+
+## Block diagram
+
+```
+ vinp vinn vrefp vrefn            trim_NN_b (15 x 6, static)
+   |    |    |     |                    |
+   v    v    v     v                    v
+ +---------------------------------------------+       +----------+
+ | slice 0 ... slice 14                        | above | sr_latch | therm_NN
+ | triode banks, steered trim fingers, latch,  |------>|   x 15   |------+---> therm_00..14
+ | reset, clamps and equalizer                 | below +----------+      |
+ +---------------------------------------------+                         v
+        ^ clkr (reset)  clke (evaluate)                   +------------------------+
+ clk -> clock_driver ----------------------- clk_reg ---->| encoder: bubble fix,    |--> code_0..3
+                                                          | Gray register, binary   |
+                                                          +------------------------+
+```
+
+## Operation
+
+Side A of slice n has 14 input units on vinp, n reference units on vrefn and 14 - n on vrefp. Side B has 14 units on vinn and the opposite straps, so the two banks conduct equally at
+
+    vinp - vinn = Vth(n) = ((2n - 14) / 14) (vrefp - vrefn)
+
+With vrefp = 0.925 V and vrefn = 0.575 V the thresholds run from -350 mV to +350 mV in 50 mV steps. While clk is low the outputs outa and outb are held at vdd, the latch nMOS are on with their drains pulled to the bank drains, and clamps hold both bank drains at vss. When clk rises the outputs discharge through the latch nMOS and the banks. The side whose bank conducts more discharges faster and wins, and the cross-coupled latch completes the decision. Two identical inverters drive an SR latch that holds the result for the whole cycle as therm_NN.
+
+Each side also carries six binary-weighted trim fingers gated by vrefp and six gated by vrefn. A pair of drain switches steers every finger copy to side A or side B from the code bit, so a code c from -32 to +31 moves the threshold by step x (c + 1/2). The code pins are two's complement, with bit 5 the sign.
+
+The encoder corrects single bubbles by a majority of three neighbours, encodes the corrected word to Gray code, registers the four Gray bits on the rising edge of clk_reg (the inverse of clk, 2.5 ns after the rising edge at 200 MS/s) and converts them to binary at the pins. A late thermometer edge near mid-scale therefore moves only one registered bit.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | analog in | Differential input, 0.75 V common mode, 0.8 Vpp differential full scale |
+| vrefp, vrefn | analog in | References, 0.925 V and 0.575 V |
+| clk | in | 200 MHz clock. The high phase evaluates and the low phase resets the slices |
+| trim_NN_b | in | Static trim code of slice NN (00 to 14), bit b (0 to 5), two's complement |
+| therm_NN | out | Decision of slice NN, high when vinp - vinn is above Vth(NN) |
+| code_b | out | Binary code 0 to 15 (b = 0 to 3), captured on the falling edge of clk |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Results
+
+@@RESULTS@@
+
+## Setting up and running
+
+You need the tools of this machine kind: ngspice 45, Icarus Verilog 13, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. While rows stay open it ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its reason.
+
+Two commands do all the set-up on a fresh machine:
+
+    make run     # simulates the macro at tt on a default input sequence, prints the code at every code centre and the power
+    make test    # installs the Python test packages if needed and runs the tests that CI runs
+
+`make signoff` runs the whole sign-off on all cores (about 40 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run signoff/nakedflash.toml`, prints `signoff/pending` and runs `make test`.
+
+A bench can be run on its own, outside sign-off, at any corner:
+
+    NAKEDFLASH_PROCESS=ss NAKEDFLASH_VDD=1.08 NAKEDFLASH_TEMP=0 python3 benches/delay.py
+    NAKEDFLASH_SEED=3 python3 benches/offsets.py
+
+Inside sign-off the same programs read the corner, seed, model header and cell netlist that `signoff` hands them.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit per block, the top level, and the encoder netlist generated from rtl/ |
+| rtl/, tb/ | Encoder netlist of kit cells and its exhaustive proof |
+| benches/ | Python benches, the threshold fixture, review runs and plain decks |
+| nakedflash/ | ngspice runner, bench rigs, searches and measurements |
+| scripts/ | Generators of the top level, the fixture and the encoder netlist |
+| signoff/ | Locked limits, the sign-off configuration and the open items |
+| tests/ | pytest tests, test cases and the planted faults |
+| doc/ | Design review table, block notes and design failure notes |
