@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nakedflash import measure, rig, search  # noqa: E402
 
 POINTS = [(1.08, 0.0), (1.08, 70.0), (1.32, 0.0), (1.32, 70.0)]
-WINDOW = 0.03
-RESOLUTION = 1e-4
+WINDOW = 0.25
+RESOLUTION = 5e-4
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
 
@@ -37,6 +37,7 @@ def main():
 
     # bisect every trimmed threshold at each corner of supply and temperature
     errors = []
+    saturated = []
     steps = search.bisection_steps([v - WINDOW for v in ideals], [v + WINDOW for v in ideals], RESOLUTION)
     for vdd, temp in POINTS:
         name = f"v{vdd * 100:.0f}_t{temp:.0f}"
@@ -45,7 +46,7 @@ def main():
                      saves=["v(xf.xs07.da)", "v(xf.xs07.db)"]) as fixture:
             fixture.vdd = vdd
             thresholds = search.bisect_thresholds(fixture.decide_levels, [v - WINDOW for v in ideals],
-                                                  [v + WINDOW for v in ideals], RESOLUTION)
+                                                  [v + WINDOW for v in ideals], RESOLUTION, saturated)
             rig.check_temperature(fixture, temp)
             drop = fixture.peak("v(xf.xs07.da)", fixture.cycle - 1)
         point = [(threshold - ideal) * 1e3 for threshold, ideal in zip(thresholds, ideals)]
@@ -54,6 +55,7 @@ def main():
         rig.print_figure(f"bank_drop_{name}_mv", drop * 1e3)
 
     rig.print_figure("error_mv", measure.worst_abs(errors))
+    rig.print_figure("saturated", len(saturated))
     rig.print_figure("flagged", sum(result.out_of_range for result in results))
     for n, code in zip(slices, codes):
         rig.print_figure(f"code_{n:02d}", code)

@@ -61,7 +61,7 @@ def early_split(context):
     """At threshold + 5 mV, the output split when the bank drop first reaches 1 mV, and the bank drop at the decision."""
     nodes = ["v(xs07.outa)", "v(xs07.outb)", "v(xs07.da)", "v(xs07.db)", "v(xs07.xa)", "v(xs07.xb)"]
     window = 0.03
-    with rig.Rig(context, "early", [7], [0], [0.0], body="slices", saves=nodes + ["v(clk)"],
+    with rig.Rig(context, "early", [7], [0], [0.0], body="slices", saves=nodes + ["v(clk)", "v(clke)"],
                  cycles=search.bisection_steps([-window], [window], RESOLUTION) + 3) as fixture:
         threshold = search.bisect_thresholds(fixture.decide_levels, [-window], [window], RESOLUTION)[0]
         fixture.decide_levels([threshold + 0.005])
@@ -75,10 +75,10 @@ def early_split(context):
         # zero input: outputs and latch nodes over the first 100 ps of evaluation
         fixture.decide_levels([threshold])
         zero = fixture.edge(fixture.cycle - 1)
-        zero_clock = fixture.session.when("v(clk)", context.vdd / 2, True, zero - 0.2e-9)
+        zero_clock = fixture.session.when("v(clke)", context.vdd / 2, True, zero - 0.2e-9)
         for node in nodes:
             low = fixture.session.measure("min", node, zero_clock, zero_clock + 100e-12)
-            rig.print_figure(f"zero_input_{node[6:-1]}_min_100ps_v", low)
+            rig.print_figure(f"zero_input_{node[7:-1]}_min_100ps_v", low)
     rig.print_figure("threshold_mv", threshold * 1e3)
     rig.print_figure("bank_drop_1mv_after_clock_ps", (first - clock) * 1e12)
     rig.print_figure("split_at_1mv_drop_mv", split * 1e3)

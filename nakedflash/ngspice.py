@@ -122,7 +122,7 @@ class Session:
         check(text, self.folder)
         return text
 
-    def run_to(self, time, stop, step="20p"):
+    def run_to(self, time, stop, step="50p"):
         """Simulate up to time, inside one transient that ends at stop."""
         if time <= self.time:
             raise SimulationError(f"{self.folder}: pause at {time} s is not after {self.time} s")

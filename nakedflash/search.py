@@ -100,8 +100,12 @@ def bisection_steps(low, high, resolution):
     return max(1, math.ceil(math.log2(widest / resolution) - 1e-9))
 
 
-def bisect_thresholds(decide, low, high, resolution):
-    """Thresholds of all slices, bisected side by side with one decide call a step."""
+def bisect_thresholds(decide, low, high, resolution, saturated=None):
+    """Thresholds of all slices, bisected side by side with one decide call a step.
+
+    A slice that decides the same way at every level raises SearchError, unless a list
+    is given as saturated: its index is then added there and its result is the window edge.
+    """
     low = [float(value) for value in low]
     high = [float(value) for value in high]
     count = len(low)
@@ -132,10 +136,14 @@ def bisect_thresholds(decide, low, high, resolution):
     stuck = []
     for index in range(count):
         if not went_below[index]:
-            stuck.append(f"slice {index} below at every level, threshold may exceed the window")
-        elif not went_above[index]:
             stuck.append(f"slice {index} above at every level, threshold may lie under the window")
-    if stuck:
+        elif not went_above[index]:
+            stuck.append(f"slice {index} below at every level, threshold may exceed the window")
+        else:
+            continue
+        if saturated is not None:
+            saturated.append(index)
+    if stuck and saturated is None:
         raise SearchError("; ".join(stuck))
 
     return [(bottom + top) / 2 for bottom, top in zip(low, high)]

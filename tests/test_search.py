@@ -2,6 +2,8 @@
 
 import pytest
 
+from nakedflash import search
+
 from nakedflash.search import (
     CODE_MAX,
     CODE_MIN,
@@ -337,3 +339,21 @@ def test_check_rejects_two_complement_search():
     [result] = two_complement_search(held_input_decider([part]), 1)
     assert result.code == -1
     assert part.threshold(result.code) - part.ideal == pytest.approx(-11.05 * MV, abs=1e-9)
+
+
+def test_bisection_reports_saturated_slices_at_the_window_edge():
+    thresholds = [-0.5, 0.0, 0.5]
+    saturated = []
+    found = search.bisect_thresholds(lambda levels: [level > limit for level, limit in zip(levels, thresholds)],
+                                     [-0.1] * 3, [0.1] * 3, 1e-3, saturated)
+    assert saturated == [0, 2]
+    assert found[0] == pytest.approx(-0.1, abs=1e-3)
+    assert found[1] == pytest.approx(0.0, abs=1e-3)
+    assert found[2] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_bisection_names_the_side_a_stuck_slice_lies_on():
+    with pytest.raises(search.SearchError, match="slice 0 above at every level"):
+        search.bisect_thresholds(lambda levels: [True], [-0.1], [0.1], 1e-3)
+    with pytest.raises(search.SearchError, match="slice 0 below at every level"):
+        search.bisect_thresholds(lambda levels: [False], [-0.1], [0.1], 1e-3)
