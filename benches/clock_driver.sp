@@ -1,7 +1,10 @@
 * Clock phase driver
 
 .param vdd=1.2
-.param reset_width=2u evaluate_width=6u
+.param evaluate_width=6u
+* Set full_slice_load=1 for the slice's present reset phase load, 4u reset switches, equalizer and clamp inverter
+.param full_slice_load=0
+.param reset_width={2u + 2u*full_slice_load}
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 .include sg13g2_stdcell.spice
@@ -30,6 +33,12 @@ coutb outb 0 150f
 cxa xa 0 30f
 cxb xb 0 30f
 rxa xa 0 5k
+.if (full_slice_load == 1)
+xequalize outa clkr outb vload sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xclamp_n clamp clkr 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclamp_p clamp clkr vload vload sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cclamp clamp 0 12f $ two 4u clamp gates
+.endif
 .ends slice_switches
 
 * Fifteen slices

@@ -2,6 +2,8 @@
 """Design review runs"""
 
 import argparse
+import dataclasses
+import re
 import sys
 import time
 from pathlib import Path
@@ -85,7 +87,40 @@ def early_split(context):
     rig.print_figure("bank_drop_peak_mv", drop * 1e3)
 
 
-RUNS = {"hysteresis": hysteresis, "macro": macro_against_fixture, "early": early_split}
+GROUPS = {
+    "units": r"x[ir][ab]\d+", "fingers": r"xf[pn]\d", "steering": r"xs[np][ab]\d", "trim_inverters": r"xt[np]\d",
+    "latch_nmos": r"xn[ab]", "latch_pmos": r"xp[ab]", "evaluate": r"xe[ab]", "reset": r"xs[abq]",
+    "clamps": r"xc[abnp]", "output_inverters": r"xo[ab][np]",
+}
+
+
+def groups(context):
+    """Slice 7 of one mismatch sample, with mismatch on one group of slice devices at a time."""
+    if not context.seed:
+        raise SystemExit("review groups: give a sample, for example NAKEDFLASH_SEED=1")
+    whole = context.netlist.read_text()
+    start = whole.index(".subckt slice ")
+    end = whole.index(".ends slice", start)
+    window = 0.4
+    for name, pattern in GROUPS.items():
+        lines = []
+        for line in whole[start:end].split("\n"):
+            instance = re.match(r"(x\w+) ", line)
+            if instance and "sg13_lv_" in line and not re.fullmatch(pattern, instance.group(1)):
+                line = re.sub(r"(sg13_lv_[np]mos)", r"\1 mm_ok=0", line)
+            lines.append(line)
+        netlist = context.folder / f"cells_{name}.spice"
+        netlist.write_text(whole[:start] + "\n".join(lines) + whole[end:])
+        only = dataclasses.replace(context, netlist=netlist)
+        saturated = []
+        with rig.Rig(only, f"groups_{name}", [7], [0], [0.0], body="slices",
+                     cycles=search.bisection_steps([-window], [window], 1e-3) + 1) as fixture:
+            threshold = search.bisect_thresholds(fixture.decide_levels, [-window], [window], 1e-3, saturated)[0]
+        rig.print_figure(f"threshold_{name}_mv", threshold * 1e3)
+        rig.print_figure(f"saturated_{name}", len(saturated))
+
+
+RUNS = {"hysteresis": hysteresis, "macro": macro_against_fixture, "early": early_split, "groups": groups}
 
 
 def main():

@@ -66,18 +66,18 @@ xrb12 db gb12 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1
 xrb13 db gb13 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Trim fingers, gates on the reference lines, 2^b copies of the LSB finger
-xfp0 fp0 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.15/10 is about 0.05 of a unit
-xfn0 fn0 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp1 fp1 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn1 fn1 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp2 fp2 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn2 fn2 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp3 fp3 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn3 fn3 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp4 fp4 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn4 fn4 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp5 fp5 vrefp vss vss sg13_lv_nmos w=0.15u l=10u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ m copies draw as one device of m times the area
-xfn5 fn5 vrefn vss vss sg13_lv_nmos w=0.15u l=10u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp0 fp0 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ length set by the simulated step, about 2 mV
+xfn0 fn0 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp1 fp1 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfn1 fn1 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp2 fp2 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfn2 fn2 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp3 fp3 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfn3 fn3 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp4 fp4 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfn4 fn4 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfp5 fp5 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ m copies draw as one device of m times the area
+xfn5 fn5 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Steering switches, one pair with each finger copy
 xsna0 da trim0 fn0 vss sg13_lv_nmos w=0.15u l=0.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 14 kohm keeps the finger's channel charge off da during a decision

@@ -16,7 +16,7 @@ xqb_hold_p qb q qb_stack vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.
 
 * Followers lift q from set and qb from reset in one stage, because the rise through the NOR pair takes two stages and a series pMOS.
 * They turn off once their output is high, and set and reset are never high together.
-xq_assist vdd set q vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ takes about 30 ps off set to q at ss
+xq_assist vdd set q vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ takes about 40 ps off set to q at ss
 xqb_assist vdd reset qb vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ mirror, keeps the inputs symmetric
 
 .ends sr_latch

@@ -104,7 +104,7 @@ class Session:
         self.time = 0.0
         self.send(f"source {name}.sp")
 
-    def send(self, *commands):
+    def send(self, *commands, may_fail=None):
         self.process.stdin.write("\n".join(commands) + f"\necho {MARKER}\n")
         self.process.stdin.flush()
         lines = []
@@ -119,7 +119,8 @@ class Session:
         text = "".join(lines)
         self.log.write(text)
         self.log.flush()
-        check(text, self.folder)
+        expected = re.sub(rf"(?im)^error: measure\s+{may_fail}\s.*$", "", text) if may_fail else text
+        check(expected, self.folder)
         return text
 
     def run_to(self, time, stop, step="50p"):
@@ -168,7 +169,8 @@ class Session:
 
     def last_crossing(self, vector, level, start, stop):
         """The last time in a window that a vector crosses level either way, or None."""
-        text = self.send(f"meas tran probe when {vector}={level:.6g} cross=last from={start:.9e} to={stop:.9e}")
+        text = self.send(f"meas tran probe when {vector}={level:.6g} cross=last from={start:.9e} to={stop:.9e}",
+                         may_fail="probe")
         match = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
         return float(match.group(1)) if match else None
 

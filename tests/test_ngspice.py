@@ -69,3 +69,14 @@ def test_check_names_the_failing_line():
     with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
         ngspice.check("ok\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "here")
     ngspice.check("Doing analysis at TEMP = 27\nNo. of Data Rows : 10\n", "here")
+
+
+def test_last_crossing_is_none_without_a_crossing(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        session.alter({"v1": 1.0})
+        session.run_to(6e-9, 10e-9, step="10p")
+        assert session.last_crossing("v(b)", 0.5, 1e-9, 6e-9) == pytest.approx(1e-9 + math.log(2) * 1e-9, rel=0.02)
+        assert session.last_crossing("v(b)", 2.0, 1e-9, 6e-9) is None
+        with pytest.raises(ngspice.SimulationError):
+            session.when("v(b)", 2.0, True, 1e-9)
