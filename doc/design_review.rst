@@ -18,7 +18,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - Bank channels re-formed at every edge drew up to 0.66 pC from each input, so a shared 200 ohm input dipped by tens of mV and scaled the outer thresholds.
      - blocker
      - Bank sources stay at vss and channels stay formed. Threshold and search benches use the 15-slice fixture with 3 kohm per input.
-     - Slices 0, 7 and 14 on the macro against the fixture @@F1@@ [review macro].
+     - Slices 0, 7 and 14 on the macro against the fixture differ by +1.17 mV (slice 0), 0 mV (slice 7) and -1.07 mV (slice 14), so slices 0 and 14 miss the 1 mV agreement by about 0.1 mV. At the decision instant of slice 0's last step, vinp was 0.5838 V and vinn 0.9357 V, and vrefp - vrefn was 349.9 mV [review macro].
    * - 2
      - Holding the references within 1 mV needed nanofarads of decoupling.
      - major
@@ -48,7 +48,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - Finger gates on vrefn float at the slow corners, so the effective step fell to about 1 mV.
      - major
      - Changed design: finger gates sit on the reference lines, so no gate floats, and drain switches steer each finger copy. See doc/failures/floating-finger-gates.md.
-     - trim_range prints the steps at codes -32, -1, 0 and +31: @@F7@@ [trim_range, tt].
+     - trim_range prints the steps at codes -32, -1, 0 and +31: 1.62 mV at -32, 3.90 mV at -1, 2.33 mV at 0 and 2.80 mV at +31, with a mean step of 1.85 mV. No finger gate is driven, so none is probed [trim_range, tt].
    * - 8
      - Re-forming channels and a wide foot cost about 2.7 mW.
      - major
@@ -58,7 +58,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The latch offset was referred with the triode formula while the banks were saturated.
      - major
      - Banks stay in triode while the latch decides.
-     - One mismatch sample at tt with mismatch on one group of devices at a time, slice 7: @@F9@@. The 20-sample runs on the latch alone and the banks alone were not run.
+     - One mismatch sample at tt with mismatch on one group of devices at a time, slice 7: -110.5 mV with mismatch on the latch nMOS alone against +1.2 mV on the bank units alone (review groups, sample 1). The full breakdown is in doc/failures/latch-offset-referral.md. The 20-sample runs on the latch alone and the banks alone were not run.
    * - 10
      - The codes rows pass whatever the trim does.
      - major
@@ -78,7 +78,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - In the header slice the latch pMOS decided before the banks sensed anything.
      - blocker
      - Outputs precharged high, so the latch nMOS conduct and the banks sense from the first instant.
-     - At threshold + 5 mV, v(outa) - v(outb) when the bank drop first reaches 1 mV: @@F13@@ [review early].
+     - At threshold + 5 mV, v(outa) - v(outb) when the bank drop first reaches 1 mV: 0 mV, so the pMOS had not split the outputs when the banks started to sense. The bank drop first reached 1 mV 48 ps after the clock pin's edge and peaked at 109 mV [review early].
    * - 14
      - The bank drop follows supply and temperature, so the trimmed latch offset drifts.
      - blocker
@@ -93,7 +93,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The SR latch loaded the outputs by its stored state, a memory of up to 20 mV.
      - major
      - Two identical inverters between the outputs and the SR latch. Bank-drain clamps and an output equalizer were added after runs showed a 31 mV memory (doc/failures/decision-memory.md).
-     - Slice 7 bisected after +50 mV and after -50 mV cycles: @@F16@@ [review hysteresis].
+     - Slice 7 bisected after +50 mV and after -50 mV cycles: +2.96 mV after a +50 mV cycle and +1.44 mV after a -50 mV cycle, a memory of 1.52 mV [review hysteresis].
    * - 17
      - Plain inverter chains overlap the phases.
      - minor
@@ -103,12 +103,12 @@ The slice changed twice during this first cut, after runs that the plan's review
      - A 4 mV latch share costs 1.1 to 6.8 mW of gate charge.
      - major
      - Unit length, bank drop window and latch size are to be chosen together.
-     - Still open. @@F18@@
+     - Still open. The latch nMOS area is 3.6 um2 each, and the latch dominates the offset (row 9)
    * - 19
      - Evaluate switches at the latch sources pulled the outputs down at the edge.
      - major
      - Evaluate switches sit between each output and its latch nMOS drain, so no channel collapses.
-     - Zero-input transient, lowest output and latch node voltages in the first 100 ps after clke: @@F19@@ [review early]. The latch pMOS currents were not saved.
+     - Zero-input transient, lowest output and latch node voltages in the first 100 ps after clke: outa and outb fell to 0.4791 V, xa and xb to 0.0570 V, da and db to 0.0274 V, equal on both sides within 0.02 mV [review early]. The latch pMOS currents were not saved.
    * - 20
      - The latch can have a dead band at ss, 0 C, 1.08 V.
      - major
@@ -123,7 +123,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The fixture misses the differential kick of slices that decide early.
      - major
      - Slices 0, 7 and 14 must agree between fixture and macro within 1 mV at every corner.
-     - @@F22@@ [review macro]. Other corners are not run yet.
+     - Same run as row 1: +1.17, 0 and -1.07 mV for slices 0, 7 and 14, against a 1 mV limit [review macro]. Other corners are not run yet.
    * - 23
      - A late decision near mid-scale can make the registered code wrong by up to 8 LSB.
      - major
@@ -144,6 +144,7 @@ Run                Command
 review macro       ``python3 benches/review.py macro``
 review early       ``python3 benches/review.py early``
 review hysteresis  ``python3 benches/review.py hysteresis``
+review groups      ``NAKEDFLASH_SEED=1 python3 benches/review.py groups``
 codes, tt          ``signoff run signoff/nakedflash.toml`` (bench codes at tt)
 trim_range, tt     ``signoff run signoff/nakedflash.toml`` (bench trim_range at tt)
 after_trim         ``signoff run signoff/nakedflash.toml`` (bench after_trim, 5 samples)

@@ -24,7 +24,7 @@ The cell contains 26 sg13_lv transistors and no kit cells.
 |---|---|---|---|
 | delay1, delay2 | 1.5 | 3 | Two stages set the non-overlap to about 40 ps at ff_cold |
 | clke pMOS gate (NAND) | 8 + 8 stacked | 8 on clk, 0.5 on clk_delay | Fast pull-down of a 40 um gate, the clk_delay pMOS only holds the node |
-| clke nMOS gate (inverter) | 3 | 6 | Fanout of about 4 |
+| clke nMOS gate (inverter) | 3 | 6 | Fanout of about 2, so the clke fall starts early |
 | clkr pMOS gate (inverter) | 6 | 12 | Early clkr rise, where the non-overlap starts |
 | clkr nMOS gate (NOR) | 4 on clk, 0.5 on clk_delay | 10 + 10 stacked | The clk_delay nMOS only holds the node |
 | clke output | 20, 4 fingers | 40, 4 fingers | About 0.5 pC of switch gates and line |
@@ -99,7 +99,7 @@ The slice also hangs an equalizer pMOS (2 um) and a clamp inverter (1/2 um) on c
 | Figure | tt, 27 C, 1.2 V | ss, 0 C, 1.08 V | ss, 70 C, 1.08 V | ff, 0 C, 1.32 V |
 |---|---|---|---|---|
 | edge_clke_ps | 70 | 100 | 104 | 49 |
-| edge_clkr_ps | 78 | 104 | 111 | 60 |
+| edge_clkr_ps | 75 | 103 | 108 | 58 |
 | nonoverlap_rise_ps | 74 | 130 | 130 | 45 |
 | nonoverlap_fall_ps | 85 | 151 | 150 | 52 |
 | clk_to_clke_ps | 191 | 287 | 289 | 135 |
