@@ -18,17 +18,17 @@ The slice changed twice during this first cut, after runs that the plan's review
      - Bank channels re-formed at every edge drew up to 0.66 pC from each input, so a shared 200 ohm input dipped by tens of mV and scaled the outer thresholds.
      - blocker
      - Bank sources stay at vss and channels stay formed. Threshold and search benches use the 15-slice fixture with 3 kohm per input.
-     - Slices 0, 7 and 14 on the macro against the fixture differ by +1.17 mV (slice 0), 0 mV (slice 7) and -1.07 mV (slice 14), so slices 0 and 14 miss the 1 mV agreement by about 0.1 mV. At the decision instant of slice 0's last step, vinp was 0.5838 V and vinn 0.9357 V, and vrefp - vrefn was 349.9 mV [review macro].
+     - Slices 0, 7 and 14 on the macro against the fixture differ by +2.64 mV (slice 0), +0.00 mV (slice 7) and -1.07 mV (slice 14), so slices 0 and 14 miss the 1 mV agreement. At the decision instant of slice 0's last step, vinp was 0.5854 V and vinn 0.9347 V, and vrefp - vrefn was 349.8 mV [review macro].
    * - 2
      - Holding the references within 1 mV needed nanofarads of decoupling.
      - major
      - Disturbance is common mode in the triode banks, and both references carry equal loads. No decap unless codes shows more than 1 mV on vrefp - vrefn.
-     - codes prints ref_disturbance_mv: @@F2@@ [codes, tt].
+     - codes prints ref_disturbance_mv: 1.20 mV at tt, 1.12 mV at ss_hot, 0.96 mV at ss_cold and 0.77 mV at ff_cold, so a decap is due; listed in signoff/pending [codes, tt].
    * - 3
      - A search on the macro ran slice by slice and would not finish in CI.
      - blocker
      - Searches run on the fixture, all slices side by side, one decision a step inside one paused transient.
-     - Every bench prints cpu_s. @@F3@@ [signoff run].
+     - Every bench prints cpu_s. The whole sign-off took 44 minutes on 8 cores, 34 of them for the specification rows [signoff run].
    * - 4
      - A two's-complement search tried code -32 first and left a -10 mV offset 11 mV off.
      - major
@@ -53,7 +53,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - Re-forming channels and a wide foot cost about 2.7 mW.
      - major
      - No foot and no per-cycle channel. The charge is the recharged outputs with the latch gates on them.
-     - power row @@F8@@ [codes, tt]. The one-slice transient with the supply current split by branch was not run.
+     - power row 1.55 mW at tt, of which the clock driver takes about 0.4 mW (benches/clock_driver.sp with the full slice load) [codes, tt]. The one-slice transient with the supply current split by branch was not run.
    * - 9
      - The latch offset was referred with the triode formula while the banks were saturated.
      - major
@@ -63,12 +63,12 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The codes rows pass whatever the trim does.
      - major
      - No change: the codes rows judge conversion after the search. Trim accuracy is judged by trimmed_error and by the search tests.
-     - codes prints the codes it found: @@F10@@ [codes, tt].
+     - codes prints the codes it found: codes from -2 to 0 at tt, -2 to -1 at ss_hot and ss_cold, and -3 to +1 at ff_cold [codes, tt].
    * - 11
      - A register clock in phase with clk captured the previous decision.
      - minor
      - clk_reg is the inverse of clk, so the capture comes 2.5 ns after the rising edge.
-     - codes reads the pins 1.5 ns after the capture and prints code_valid_ns, the last pin edge after the rising clock edge: @@F11@@ [codes, tt].
+     - codes reads the pins 1.5 ns after the capture and prints code_valid_ns, the last pin edge after the rising clock edge: 16 of 16 centres right at every corner; the pins settle 3.08 ns after the clock edge at tt and 3.42 ns at ss_cold, so the plan's 3.0 ns is missed and listed in signoff/pending [codes, tt].
    * - 12
      - The model added the half step twice.
      - minor
@@ -83,7 +83,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The bank drop follows supply and temperature, so the trimmed latch offset drifts.
      - blocker
      - Budget favours the banks. The bank drop window must be stated and kept below the overdrive of a vrefn unit.
-     - after_trim prints the peak bank drop of slice 7 at each supply and temperature: @@F14@@ [after_trim].
+     - after_trim prints the peak bank drop of slice 7 at each supply and temperature: 47 to 89 mV at 1.08 V and 0 C, 53 to 102 mV at 1.08 V and 70 C, 73 to 146 mV at 1.32 V and 0 C, 80 to 164 mV at 1.32 V and 70 C over the 5 samples. All stay below the overdrive of a vrefn unit (about 0.25 V), but the drop moves by a factor of two to three across supply and temperature, and these samples are dominated by the latch offset (row 9) [after_trim].
    * - 15
      - The offset split of the header plan did not fit the power limit.
      - major
@@ -98,7 +98,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - Plain inverter chains overlap the phases.
      - minor
      - Non-overlap stage in the clock driver.
-     - benches/clock_driver.sp with 15 slices' switch gates: @@F17@@ (see doc/clock_and_latch.md).
+     - benches/clock_driver.sp with 15 slices' switch gates: with the full slice load, non-overlap of 74 ps (rise) and 85 ps (fall) at tt and 45 ps and 52 ps at ff_cold, clkr and clke edges of 75 ps and 70 ps at tt, and 0.63 pC and 0.56 pC drawn per cycle by the clkr and clke stages at tt (see doc/clock_and_latch.md).
    * - 18
      - A 4 mV latch share costs 1.1 to 6.8 mW of gate charge.
      - major
@@ -113,7 +113,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The latch can have a dead band at ss, 0 C, 1.08 V.
      - major
      - Sizing rule on Vtn + abs(Vtp) + Vd + the switch drop.
-     - delay at ss_cold: @@F20@@ [delay, ss_cold]. The latch node waveforms are in the bench's run folder.
+     - delay at ss_cold: 1.40 ns at ss_cold against 1.53 ns at ss_hot, so ss_hot, not ss_cold, sets the delay [delay, ss_cold]. The latch node waveforms are in the bench's run folder.
    * - 21
      - Finger gates on vrefn float at the slow corners and follow da.
      - major
@@ -123,7 +123,7 @@ The slice changed twice during this first cut, after runs that the plan's review
      - The fixture misses the differential kick of slices that decide early.
      - major
      - Slices 0, 7 and 14 must agree between fixture and macro within 1 mV at every corner.
-     - Same run as row 1: +1.17, 0 and -1.07 mV for slices 0, 7 and 14, against a 1 mV limit [review macro]. Other corners are not run yet.
+     - Same run as row 1: +2.64, +0.00 and -1.07 mV for slices 0, 7 and 14, against a 1 mV limit. Still open, listed in signoff/pending [review macro]. Other corners are not run yet.
    * - 23
      - A late decision near mid-scale can make the registered code wrong by up to 8 LSB.
      - major

@@ -150,29 +150,30 @@ class Session:
             raise SimulationError(f"{self.folder}: ngspice printed no value of {missing[0]}")
         return [found[vector.lower()] for vector in vectors]
 
+    def _probe(self, measure, may_fail=None):
+        """Run one meas statement named probe and return its value, or None where it found nothing."""
+        text = self.send(f"meas tran probe {measure}", may_fail=may_fail)
+        match = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
+        return float(match.group(1)) if match else None
+
     def measure(self, kind, vector, start, stop):
         """A max, min or avg of a vector over a window of the run so far."""
-        text = self.send(f"meas tran probe {kind} {vector} from={start:.9e} to={stop:.9e}")
-        match = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
+        value = self._probe(f"{kind} {vector} from={start:.9e} to={stop:.9e}")
+        if value is None:
             raise SimulationError(f"{self.folder}: no {kind} of {vector} from {start} to {stop}")
-        return float(match.group(1))
+        return value
 
     def when(self, vector, level, rising, start):
         """The first time after start that a vector crosses level in the given direction."""
         edge = "rise" if rising else "fall"
-        text = self.send(f"meas tran probe when {vector}={level:.6g} {edge}=1 from={start:.9e}")
-        match = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
+        value = self._probe(f"when {vector}={level:.6g} {edge}=1 from={start:.9e}")
+        if value is None:
             raise SimulationError(f"{self.folder}: {vector} never crossed {level} after {start} s")
-        return float(match.group(1))
+        return value
 
     def last_crossing(self, vector, level, start, stop):
         """The last time in a window that a vector crosses level either way, or None."""
-        text = self.send(f"meas tran probe when {vector}={level:.6g} cross=last from={start:.9e} to={stop:.9e}",
-                         may_fail="probe")
-        match = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
-        return float(match.group(1)) if match else None
+        return self._probe(f"when {vector}={level:.6g} cross=last from={start:.9e} to={stop:.9e}", may_fail="probe")
 
     def alter(self, settings):
         """Set the DC values of voltage sources, as {name: volts}."""

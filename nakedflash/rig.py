@@ -99,7 +99,20 @@ def slices_block(slices, inputs):
     return lines
 
 
-class Rig:
+class _Closing:
+    """Closes the session when a with block ends."""
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+class Rig(_Closing):
     """One paused transient of slices with their own inputs through a source resistance each."""
 
     def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
@@ -170,14 +183,6 @@ class Rig:
         """Largest value of a saved vector while the slices evaluate in the given cycle."""
         return self.session.measure("max", vector, self.edge(cycle), self.edge(cycle) + self.period / 2)
 
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
 
 
 def check_temperature(fixture, temp):
@@ -199,7 +204,7 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-class Macro:
+class Macro(_Closing):
     """The whole quantizer in one paused transient, with its input held for each cycle."""
 
     def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=()):
@@ -244,11 +249,3 @@ class Macro:
         self.cycle += 1
         return sum(1 << bit for bit, level in enumerate(bits) if level > self.vdd / 2)
 
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()

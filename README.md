@@ -47,7 +47,26 @@ The encoder corrects single bubbles by a majority of three neighbours, encodes t
 
 ## Results
 
-@@RESULTS@@
+Every figure is from the schematic (no layout exists yet), with estimated wire loads. The run that made it is named in the last column: "sign-off" is `signoff run -j 8 signoff/nakedflash.toml`, run by `.ci/run` on a clean clone of commit 60d77da (44 minutes on 8 cores, SIGNOFF OPEN), and "sim" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+
+| Row | Limit | Result | Status | Run |
+|---|---|---|---|---|
+| codes_tt, correct code centres at 200 MS/s after trim, tt | 16 | 16 | met | sim codes, tt |
+| codes, the same at every corner | 16 | 16 at tt, ss_hot, ss_cold and ff_cold | met | sim codes, each corner |
+| power at 200 MS/s, tt | at most 3 mW | 1.55 mW | met | sim codes, tt |
+| trim_range_up, from code 0 | at least 45 mV | 53.2 mV (ff_cold) to 56.2 mV (tt) | met | sign-off |
+| trim_range_down, from code 0 | at least 45 mV | 59.3 mV (ss_hot) to 60.4 mV (tt) | met | sign-off |
+| trim_step_min | at least 1.5 mV | -1.12 mV (ff_cold), mean step 1.80 to 1.85 mV | open | sign-off |
+| trim_step_max | at most 3 mV | 4.88 mV (ff_cold) | open | sign-off |
+| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.53 ns (ss_hot), 0.96 ns at tt | open | sign-off |
+| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 209 to 308 mV, with 2 to 7 slices of each sample beyond the +-400 mV window | open | sign-off |
+| trimmed_error, 5 samples | at most 10 mV | beyond the 250 mV window in every sample | open | sign-off |
+| model_agreement, ctrl_* | | not built | open | |
+| codes_300 (stretch), ss_hot and ss_cold | 16 | 16 at ss_cold, 13 at ss_hot | stretch | sign-off |
+
+The codes rows hold at every corner, and the trim range covers the plan's offsets, but the slice's threshold is far from trimmable with mismatch. The latch nMOS run only about 0.05 V above threshold at the latch's trip point, so their mismatch refers to the input by a factor of 10 to 20 (`doc/failures/latch-offset-referral.md`). Redesigning the latch's operating point is the next step, and until then the offsets, trimmed_error, step and delay rows stay in `signoff/pending` with their reasons. The single steps scatter because the slice keeps a memory of 1.5 mV from one decision to the next (review run `python3 benches/review.py hysteresis`), while the mean step is close to the plan's 2.1 mV.
+
+Other figures of the same runs: the code pins settle 3.08 ns after the clock edge at tt and 3.42 ns at ss_cold, against the plan's 3.0 ns; vrefp - vrefn moves by up to 1.20 mV at the decision instant at tt; the trim search gave codes from -2 to 0 at tt without mismatch. `doc/design_review.rst` records the review's cases with their runs, and `doc/failures/` the design failures met on the way.
 
 ## Setting up and running
 
