@@ -184,7 +184,6 @@ class Rig(_Closing):
         return self.session.measure("max", vector, self.edge(cycle), self.edge(cycle) + self.period / 2)
 
 
-
 def check_temperature(fixture, temp):
     if fixture.session.temperature is None or abs(fixture.session.temperature - temp) > 0.01:
         raise ngspice.SimulationError(f"{fixture.session.folder}: ran at {fixture.session.temperature} C, not {temp} C")
@@ -248,4 +247,3 @@ class Macro(_Closing):
         bits = self.session.values([f"v(code_{bit})" for bit in range(4)])
         self.cycle += 1
         return sum(1 << bit for bit, level in enumerate(bits) if level > self.vdd / 2)
-
