@@ -1,109 +1,145 @@
 * Comparator slice
 
+* Trim finger chains, 2^k fingers in series so that every bit weight is an exact ratio of one geometry
+.subckt slice_chain1 top gate bottom body
+xf top gate bottom body sg13_lv_nmos w=0.15u l=0.94u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ bit 5 alone, 0.042 x 32 of a unit's conductance
+.ends slice_chain1
+
+.subckt slice_chain2 top gate bottom body
+x1 top gate middle body slice_chain1
+x2 middle gate bottom body slice_chain1
+.ends slice_chain2
+
+.subckt slice_chain4 top gate bottom body
+x1 top gate middle body slice_chain2
+x2 middle gate bottom body slice_chain2
+.ends slice_chain4
+
+.subckt slice_chain8 top gate bottom body
+x1 top gate middle body slice_chain4
+x2 middle gate bottom body slice_chain4
+.ends slice_chain8
+
+.subckt slice_chain16 top gate bottom body
+x1 top gate middle body slice_chain8
+x2 middle gate bottom body slice_chain8
+.ends slice_chain16
+
+.subckt slice_chain32 top gate bottom body
+x1 top gate middle body slice_chain16
+x2 middle gate bottom body slice_chain16
+.ends slice_chain32
+
+* Reset current source with its switch
+.subckt slice_pullup out pub vbp vdd
+xsource drain vbp vdd vdd sg13_lv_pmos w=42u l=1u ng=6 ad=7.98p as=10.08p pd=44.28u ps=44.88u $ 3.5 times the bias diode, long and wide for saturation at 1.08 V and a small mismatch
+xswitch out pub drain vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.1 V drop at the reset current
+.ends slice_pullup
+
 .subckt slice vinp vinn vrefp vrefn ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13
-+ trim0 trim1 trim2 trim3 trim4 trim5 clkr clke above below vdd vss
++ trim0 trim1 trim2 trim3 trim4 trim5 rst rstb pub hdr hdrb vbp above below vdd vss
 
 * Input units, side A
-xia0 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ W/L sets Vd with the latch, long for low Vt, 7 mV sigma
-xia1 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia2 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia3 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia4 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia5 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia6 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia7 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia8 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia9 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia10 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia11 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia12 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xia13 da vinp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia0 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ W/L 0.12 keeps the LSB chain at 30 um, 0.75 um2 keeps the input load near 0.2 pF a slice
+xia1 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia2 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia3 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia4 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia5 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia6 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia7 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia8 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia9 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia10 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia11 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia12 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xia13 da vinp vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Input units, side B
-xib0 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib1 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib2 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib3 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib4 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib5 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib6 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib7 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib8 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib9 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib10 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib11 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib12 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xib13 db vinn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib0 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib1 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib2 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib3 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib4 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib5 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib6 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib7 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib8 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib9 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib10 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib11 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib12 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xib13 db vinn vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Reference units, gates strapped at the top level
-xra0 da ga0 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same unit as the input pair
-xra1 da ga1 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra2 da ga2 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra3 da ga3 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra4 da ga4 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra5 da ga5 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra6 da ga6 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra7 da ga7 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra8 da ga8 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra9 da ga9 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra10 da ga10 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra11 da ga11 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra12 da ga12 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xra13 da ga13 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb0 db gb0 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb1 db gb1 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb2 db gb2 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb3 db gb3 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb4 db gb4 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb5 db gb5 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb6 db gb6 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb7 db gb7 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb8 db gb8 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb9 db gb9 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb10 db gb10 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb11 db gb11 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb12 db gb12 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrb13 db gb13 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra0 da ga0 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same unit as the input pair
+xra1 da ga1 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra2 da ga2 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra3 da ga3 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra4 da ga4 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra5 da ga5 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra6 da ga6 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra7 da ga7 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra8 da ga8 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra9 da ga9 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra10 da ga10 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra11 da ga11 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra12 da ga12 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xra13 da ga13 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb0 db gb0 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb1 db gb1 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb2 db gb2 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb3 db gb3 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb4 db gb4 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb5 db gb5 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb6 db gb6 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb7 db gb7 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb8 db gb8 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb9 db gb9 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb10 db gb10 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb11 db gb11 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb12 db gb12 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrb13 db gb13 vss vss sg13_lv_nmos w=0.3u l=2.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Trim fingers, gates on the reference lines, 2^b copies of the LSB finger
-xfp0 fp0 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ length set by the simulated step, about 2 mV
-xfn0 fn0 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp1 fp1 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn1 fn1 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp2 fp2 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn2 fn2 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp3 fp3 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn3 fn3 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp4 fp4 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfn4 fn4 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xfp5 fp5 vrefp vss vss sg13_lv_nmos w=0.15u l=6.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ m copies draw as one device of m times the area
-xfn5 fn5 vrefn vss vss sg13_lv_nmos w=0.15u l=6.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Trim groups, gates on the reference lines
+xfp0 fp0 vrefp vss vss slice_chain32
+xfn0 fn0 vrefn vss vss slice_chain32
+xfp1 fp1 vrefp vss vss slice_chain16
+xfn1 fn1 vrefn vss vss slice_chain16
+xfp2 fp2 vrefp vss vss slice_chain8
+xfn2 fn2 vrefn vss vss slice_chain8
+xfp3 fp3 vrefp vss vss slice_chain4
+xfn3 fn3 vrefn vss vss slice_chain4
+xfp4 fp4 vrefp vss vss slice_chain2
+xfn4 fn4 vrefn vss vss slice_chain2
+xfp5 fp5 vrefp vss vss slice_chain1
+xfn5 fn5 vrefn vss vss slice_chain1
 
-* Steering switches, one pair with each finger copy
-xsna0 da trim0 fn0 vss sg13_lv_nmos w=0.15u l=0.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 14 kohm keeps the finger's channel charge off da during a decision
-xsnb0 db trim0_n fn0 vss sg13_lv_nmos w=0.15u l=0.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa0 da trim0_n fp0 vss sg13_lv_nmos w=0.15u l=0.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb0 db trim0 fp0 vss sg13_lv_nmos w=0.15u l=0.5u m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsna1 da trim1 fn1 vss sg13_lv_nmos w=0.15u l=0.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsnb1 db trim1_n fn1 vss sg13_lv_nmos w=0.15u l=0.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa1 da trim1_n fp1 vss sg13_lv_nmos w=0.15u l=0.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb1 db trim1 fp1 vss sg13_lv_nmos w=0.15u l=0.5u m=2 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsna2 da trim2 fn2 vss sg13_lv_nmos w=0.15u l=0.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsnb2 db trim2_n fn2 vss sg13_lv_nmos w=0.15u l=0.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa2 da trim2_n fp2 vss sg13_lv_nmos w=0.15u l=0.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb2 db trim2 fp2 vss sg13_lv_nmos w=0.15u l=0.5u m=4 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsna3 da trim3 fn3 vss sg13_lv_nmos w=0.15u l=0.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsnb3 db trim3_n fn3 vss sg13_lv_nmos w=0.15u l=0.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa3 da trim3_n fp3 vss sg13_lv_nmos w=0.15u l=0.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb3 db trim3 fp3 vss sg13_lv_nmos w=0.15u l=0.5u m=8 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsna4 da trim4 fn4 vss sg13_lv_nmos w=0.15u l=0.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsnb4 db trim4_n fn4 vss sg13_lv_nmos w=0.15u l=0.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa4 da trim4_n fp4 vss sg13_lv_nmos w=0.15u l=0.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb4 db trim4 fp4 vss sg13_lv_nmos w=0.15u l=0.5u m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsna5 da trim5_n fn5 vss sg13_lv_nmos w=0.15u l=0.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsnb5 db trim5 fn5 vss sg13_lv_nmos w=0.15u l=0.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspa5 da trim5 fp5 vss sg13_lv_nmos w=0.15u l=0.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xspb5 db trim5_n fp5 vss sg13_lv_nmos w=0.15u l=0.5u m=32 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Steering switches, resistance scaled with the group so that the weights stay binary
+xsna0 da trim0 fn0 vss sg13_lv_nmos w=0.15u l=1.04u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one sixteenth of the bit-4 switch
+xsnb0 db trim0_n fn0 vss sg13_lv_nmos w=0.15u l=1.04u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspa0 da trim0_n fp0 vss sg13_lv_nmos w=0.15u l=1.04u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspb0 db trim0 fp0 vss sg13_lv_nmos w=0.15u l=1.04u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsna1 da trim1 fn1 vss sg13_lv_nmos w=0.15u l=0.52u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsnb1 db trim1_n fn1 vss sg13_lv_nmos w=0.15u l=0.52u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspa1 da trim1_n fp1 vss sg13_lv_nmos w=0.15u l=0.52u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspb1 db trim1 fp1 vss sg13_lv_nmos w=0.15u l=0.52u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsna2 da trim2 fn2 vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsnb2 db trim2_n fn2 vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspa2 da trim2_n fp2 vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspb2 db trim2 fp2 vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsna3 da trim3 fn3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsnb3 db trim3_n fn3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspa3 da trim3_n fp3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xspb3 db trim3 fp3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsna4 da trim4 fn4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 2 percent of its chain
+xsnb4 db trim4_n fn4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xspa4 da trim4_n fp4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xspb4 db trim4 fp4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xsna5 da trim5_n fn5 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ sign bit, twice the bit-4 switch
+xsnb5 db trim5 fn5 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xspa5 da trim5 fp5 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xspb5 db trim5_n fp5 vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * Trim bit inverters
 xtn0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -120,38 +156,38 @@ xtn5 trim5_n trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.
 xtp5 trim5_n trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * Latch nMOS, sources on the bank drains
-xna xa outb da vss sg13_lv_nmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ Vd near 0.1 V at the trip point, gate load sets the power
-xnb xb outa db vss sg13_lv_nmos w=12u l=0.3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xna outa outb da vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ refers to the input by about 2.5 at a 0.23 V bank drop, 5 um2 against speed
+xnb outb outa db vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* Latch pMOS
-xpa outa outb vdd vdd sg13_lv_pmos w=5u l=0.25u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ raises the trip point, and so Vd
-xpb outb outa vdd vdd sg13_lv_pmos w=5u l=0.25u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* Latch pMOS, on a header that joins after the release
+xpa outa outb hdr vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ joins once the nMOS have split the outputs, so its mismatch refers by about 1
+xpb outb outa hdr vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xh hdr hdrb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ both pMOS at full current, small for the hdrb line
 
-* Evaluate switches
-xea outa clke xa vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 30 mV drop at the trip point
-xeb outb clke xb vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Reset current, mirrored from the bias cell and cut at the release
+xpua outa pub vbp vdd slice_pullup
+xpub outb pub vbp vdd slice_pullup
 
-* Reset switches
-xsa outa clkr vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ precharge well inside 1.67 ns
-xsb outb clkr vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq outa clkr outb vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ equalizer, removes the last winner's head start
+* Equalizer
+xen outa rst outb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ with the pMOS about 2 kohm at mid-supply, twice the latch's negative conductance at ss
+xep outa rstb outb vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* Bank drain clamps, on while the slice resets
-xca da clamp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ empties da and the finger ends each reset, which cut the memory of the last decision from 31 mV to about 1.5 mV
-xcb db clamp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcn clamp clkr vss vss sg13_lv_nmos w=1u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcp clamp clkr vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one gate delay, well inside the non-overlap
-
-* Output inverters, identical so the SR latch loads both sides alike
-xoan above outa vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xoap above outa vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xobn below outb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xobp below outb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Output stage, fires on the output that rises
+xdap xa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ trip well above the latch's metastable level
+xdan xa outb xfa vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdaf xfa hdr vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ foot off in reset, where the outputs sit above the trip
+xian above xa vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xiap above xa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdbp xb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdbn xb outa xfb vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdbf xfb hdr vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xibn below xb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xibp below xb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * Wire estimates
-cwda da vss 6f $ bank drain bus, about 50 um
-cwdb db vss 6f
-cwoa outa vss 2f
-cwob outb vss 2f
+cwda da vss 10f $ bank drain bus, about 60 um of Metal2
+cwdb db vss 10f
+cwoa outa vss 3f
+cwob outb vss 3f
 
 .ends slice

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-LEAF_CELLS = ["slice", "sr_latch", "clock_driver", "encoder"]
+LEAF_CELLS = ["slice", "bias", "sr_latch", "clock_driver", "encoder"]
 OPTIONS = "method=gear reltol=1e-3"
 
 FAILURES = re.compile(
@@ -47,13 +47,19 @@ def environment(folder):
     return env
 
 
-def own_header(folder, process="tt", temp=27.0, vdd=1.2, seed=None):
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+
+
+def own_header(folder, process="tt", temp=27.0, vdd=1.2, seed=None, passives=None):
     """Model and condition lines like the sign-off header, for runs outside it."""
     end = "_mismatch" if seed else ""
+    passives = passives or PASSIVES[process]
     lines = [
         f"* own header {process} {vdd} V {temp} C" + (f" sample {seed}" if seed else ""),
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}{end}",
+        f".lib {MODELS}/cornerRES.lib res_{passives}{end}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passives}{end}",
         f".option seed={seed or 1} {OPTIONS}",
         f".temp {temp}",
         f".param vdd={vdd}",

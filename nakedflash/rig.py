@@ -18,6 +18,8 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 EDGE = 80e-12
 BITS = 6
+# Reset level of the slice outputs at tt, for the pull-ups of absent slices
+PARKED = 0.7
 
 
 @dataclass
@@ -46,8 +48,9 @@ class Context:
         vdd = float(env.get("NAKEDFLASH_VDD", "1.2"))
         temp = float(env.get("NAKEDFLASH_TEMP", "27"))
         seed = int(env["NAKEDFLASH_SEED"]) if env.get("NAKEDFLASH_SEED") else None
+        passives = env.get("NAKEDFLASH_PASSIVES") or None
         folder = ngspice.ROOT / "build" / "run" / bench / f"{process}_{vdd:g}V_{temp:g}C" / (f"s{seed}" if seed else "nominal")
-        header = ngspice.own_header(folder, process, temp, vdd, seed)
+        header = ngspice.own_header(folder, process, temp, vdd, seed, passives)
         netlist = ngspice.own_netlist(folder, cells)
         return cls(folder, header, netlist, process, process, vdd, temp, seed, True)
 
@@ -87,15 +90,24 @@ def trim_settings(slices, codes, vdd):
 
 
 def slices_block(slices, inputs):
-    """Slices, latches and the clock driver for a subset of slice indices, each with its own input pair."""
-    lines = ["xclock clk clkr clke clk_reg vdd vss clock_driver"]
+    """Slices, latches, clock driver and bias for a subset of slice indices, each with its own input pair.
+
+    The bias cell sees the pull-ups of all fifteen slices, so each absent slice leaves its
+    two pull-ups behind, switched like the others into a node held at the reset level.
+    """
+    lines = [make_top.CLOCK, make_top.BIAS]
     for n in slices:
         vinp, vinn = inputs(n)
         lines.append(make_top.slice_line(n, vinp, vinn))
         lines.append(make_top.latch_line(n))
         lines.append(f"xload{n:02d} load_{n:02d} therm_{n:02d} vdd vss sg13g2_inv_1")
         lines.append(f"cwtherm{n:02d} therm_{n:02d} vss 8f")
-    lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkr clkr vss 100f", "cwclke clke vss 100f"]
+    absent = [n for n in range(make_top.SLICES) if n not in slices]
+    if absent:
+        lines.append(f"vparked parked 0 {PARKED}")
+    for n in absent:
+        lines += [f"xparked{n:02d}a parked pub vbp vdd slice_pullup", f"xparked{n:02d}b parked pub vbp vdd slice_pullup"]
+    lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkreg clk_reg vss 15f"] + make_top.PHASE_WIRES
     return lines
 
 
