@@ -20,31 +20,31 @@ xlong4_p long_b long3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.6
 xlong5_n clk_long long_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xlong5_p clk_long long_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Equalizer gates from NOR(clk, clk_short), which falls one stage after the rising edge
-xreset_n1 reset clk vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xreset_n2 reset clk_short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds the node low between the two rising edges
-xreset_p1 reset_stack clk vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xreset_p2 reset clk_short reset_stack vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ rise waits for clk_short, after the header is off
-xrstb_n rstb reset vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xrstb_p rstb reset vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 15 gates of 4 um and the line, fast rise at the release
-xrst1_n rst_b reset vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrst1_p rst_b reset vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xrst_n rst rst_b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 15 gates of 2 um and the line, one stage after rstb
-xrst_p rst rst_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Equalizer nMOS gates, NOR(clk, clk_short), falls one stage after the rising edge
+xrst_n1 rst clk vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 15 gates of 2 um and the line, fast fall at the release
+xrst_n2 rst clk_short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ only holds rst low between the two rising edges
+xrst_p1 rst_stack clk vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrst_p2 rst clk_short rst_stack vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ rise waits for clk_short, after the header is off
+
+* Equalizer pMOS gates, OR(clk, clk_short) from a small NOR of their own
+xrnor_n1 reset_h clk vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xrnor_n2 reset_h clk_short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrnor_p1 reset_stack clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrnor_p2 reset_h clk_short reset_stack vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrstb_n rstb reset_h vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrstb_p rstb reset_h vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=17.36u $ 15 gates of 4 um and the line, fast rise at the release
 
 * Pull-up switch gates, OR(clk, clk_long), rise with rstb
-xpnor_n1 pull_h clk vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpnor_n1 pull_h clk vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xpnor_n2 pull_h clk_long vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpnor_p1 pull_stack clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpnor_p2 pull_h clk_long pull_stack vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpub_n pub pull_h vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpub_p pub pull_h vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 30 switch gates of 2 um and the line
+xpub_p pub pull_h vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=17.36u $ 30 switch gates of 2 um and the line, leads the equalizer
 
-* Header gates, NAND(clk, clk_short), falls one stage after clk_short
-xhdrb_n1 hdrb clk_short header_stack vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 15 header gates of 4 um and the line
-xhdrb_n2 header_stack clk vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xhdrb_p1 hdrb clk vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ turns the headers off at the falling edge, ahead of the equalizer
-xhdrb_p2 hdrb clk_short vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Header gates, inverse of clk, so the latch pMOS join at the release and leave first at the falling edge
+xhdrb_n hdrb clk vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 15 header gates of 12 um and the line
+xhdrb_p hdrb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=13.36u
 
 * Detector feet, inverse of hdrb
 xhdr_n hdr hdrb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -155,14 +155,17 @@ xtp4 trim4_n trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.
 xtn5 trim5_n trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xtp5 trim5_n trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
+* Bank drain tie, on from the detector phase until the reset, so both trim banks see the same drain whatever the decision
+xtie da hdr db vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * Latch nMOS, sources on the bank drains
 xna outa outb da vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ refers to the input by about 2.5 at a 0.23 V bank drop, 5 um2 against speed
 xnb outb outa db vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * Latch pMOS, on a header that joins after the release
-xpa outa outb hdr vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ joins once the nMOS have split the outputs, so its mismatch refers by about 1
-xpb outb outa hdr vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xh hdr hdrb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ both pMOS at full current, small for the hdrb line
+xpa outa outb top vdd sg13_lv_pmos w=10u l=0.2u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ raises the metastable level and so the latch current, 1.2 ns at ss_hot; its mismatch refers by about 1.6
+xpb outb outa top vdd sg13_lv_pmos w=10u l=0.2u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xh top hdrb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=13.36u $ both pMOS at full current without limiting the regeneration
 
 * Reset current, mirrored from the bias cell and cut at the release
 xpua outa pub vbp vdd slice_pullup
@@ -173,14 +176,16 @@ xen outa rst outb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 xep outa rstb outb vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Output stage, fires on the output that rises
-xdap xa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ trip well above the latch's metastable level
-xdan xa outb xfa vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdaf xfa hdr vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ foot off in reset, where the outputs sit above the trip
+xdap xa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ trip about 0.15 V above the latch's metastable level
+xdan xa outb xfa vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdaf xfa hdr vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ foot off in reset, where the outputs sit above the trip
+xdar xa hdr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores the detector in reset, so its Miller load on outb never depends on the last decision
 xian above xa vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xiap above xa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xdbp xb outa vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdbn xb outa xfb vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdbf xfb hdr vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdbn xb outa xfb vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdbf xfb hdr vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdbr xb hdr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xibn below xb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xibp below xb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 

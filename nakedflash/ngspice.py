@@ -169,6 +169,13 @@ class Session:
             raise SimulationError(f"{self.folder}: no {kind} of {vector} from {start} to {stop}")
         return value
 
+    def at(self, vector, time):
+        """The value of a vector at a time of the run so far."""
+        value = self._probe(f"find {vector} at={time:.9e}")
+        if value is None:
+            raise SimulationError(f"{self.folder}: no value of {vector} at {time} s")
+        return value
+
     def when(self, vector, level, rising, start):
         """The first time after start that a vector crosses level in the given direction."""
         edge = "rise" if rising else "fall"
@@ -201,3 +208,35 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def read_wrdata(path, count):
+    """The scale and count vectors of a file written by wrdata, as (scale, [vector, ...]).
+
+    wrdata writes each vector as a pair of columns, scale and value, so every pair must
+    carry the same scale and every line 2 x count numbers.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+    scale = []
+    vectors = [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}: line {number} is not all numbers: {line.strip()[:80]}") from None
+        if len(fields) != 2 * count:
+            raise SimulationError(f"{path}: line {number} has {len(fields)} columns, expected {2 * count}")
+        scales = fields[0::2]
+        if any(abs(value - scales[0]) > 1e-12 * max(1.0, abs(scales[0])) for value in scales):
+            raise SimulationError(f"{path}: line {number} has differing scale columns")
+        scale.append(scales[0])
+        for vector, value in zip(vectors, fields[1::2]):
+            vector.append(value)
+    if not scale:
+        raise SimulationError(f"{path}: no data")
+    return scale, vectors

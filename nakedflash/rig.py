@@ -1,12 +1,13 @@
 """Bench rigs: the circuit under test with its sources, run one clock cycle at a time."""
 
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice, search
+from . import measure, ngspice, search
 
 sys.path.insert(0, str(ngspice.ROOT / "scripts"))
 import make_top  # noqa: E402
@@ -20,6 +21,14 @@ EDGE = 80e-12
 BITS = 6
 # Reset level of the slice outputs at tt, for the pull-ups of absent slices
 PARKED = 0.7
+# KLU factors the fixture's 14,000 equations about four times faster than the default solver, with the same time points.
+# Every operating point here needs gmin stepping, and KLU warns of a singular matrix on the direct attempt, so it is skipped.
+SOLVER = ".option klu noopiter"
+# Time step cap; the edges set the step, and the input settling needs no finer than this
+STEP = "200p"
+# Input change after a decision, once the detectors have fired; the input settles with 0.6 ns
+CHANGE_AFTER = 1.5e-9
+LATE_STEP = 0.25e-9
 
 
 @dataclass
@@ -111,6 +120,21 @@ def slices_block(slices, inputs):
     return lines
 
 
+def body_lines(slices, body):
+    """Netlist lines of the slices under test, and the prefix of their instance names."""
+    if body == "fixture":
+        if list(slices) != list(range(make_top.SLICES)):
+            raise ValueError("the fixture holds all fifteen slices")
+        nodes = " ".join(f"vinp_{n:02d} vinn_{n:02d}" for n in slices)
+        trims = " ".join(f"trim_{n:02d}_{bit}" for n in slices for bit in range(BITS))
+        therms = " ".join(f"therm_{n:02d}" for n in slices)
+        return [f".include {ngspice.ROOT / 'benches' / 'fixture.spice'}",
+                f"xf {nodes} vrefp vrefn clk {trims} {therms} vdd vss fixture"], "xf."
+    if body == "slices":
+        return slices_block(list(slices), lambda n: (f"vinp_{n:02d}", f"vinn_{n:02d}")), ""
+    raise ValueError(f"unknown rig body {body!r}")
+
+
 class _Closing:
     """Closes the session when a with block ends."""
 
@@ -125,10 +149,16 @@ class _Closing:
 
 
 class Rig(_Closing):
-    """One paused transient of slices with their own inputs through a source resistance each."""
+    """One paused transient of slices with their own inputs through a source resistance each.
+
+    By default a cycle pauses in the reset phase and reads the latched decisions, so the
+    input for the next decision settles for only 2 ns. With change_after set, it pauses that
+    long after the rising edge, or later until every slice's detector has fired, and the next
+    input is applied there.
+    """
 
     def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
-                 cycles=40, extra_lines=(), saves=(), period=PERIOD):
+                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None):
         self.context = context
         self.period = period
         self.slices = list(slices)
@@ -136,25 +166,19 @@ class Rig(_Closing):
         self.cycle = 0
         self.vdd = context.vdd
         self.levels = list(levels)
-        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}"]
+        self.change_after = change_after
+        self.unresolved = 0
+        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}", SOLVER]
         lines += extra_lines
-        if body == "fixture":
-            if self.slices != list(range(make_top.SLICES)):
-                raise ValueError("the fixture holds all fifteen slices")
-            lines.append(f".include {ngspice.ROOT / 'benches' / 'fixture.spice'}")
-            nodes = " ".join(f"vinp_{n:02d} vinn_{n:02d}" for n in self.slices)
-            trims = " ".join(f"trim_{n:02d}_{bit}" for n in self.slices for bit in range(BITS))
-            therms = " ".join(f"therm_{n:02d}" for n in self.slices)
-            lines.append(f"xf {nodes} vrefp vrefn clk {trims} {therms} vdd vss fixture")
-            self.prefix = "xf."
-        else:
-            lines += slices_block(self.slices, lambda n: (f"vinp_{n:02d}", f"vinn_{n:02d}"))
-            self.prefix = ""
+        body_part, self.prefix = body_lines(self.slices, body)
+        lines += body_part
         for n, level in zip(self.slices, self.levels):
             lines += [f"vip_{n:02d} ip_{n:02d} 0 {VCM + level / 2:.9g}", f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
                       f"vin_{n:02d} in_{n:02d} 0 {VCM - level / 2:.9g}", f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
         lines += supply_lines() + clock_lines(period) + trim_lines(self.slices, codes)
         saves = [f"v(therm_{n:02d})" for n in self.slices] + list(saves)
+        if change_after is not None:
+            saves += self._detectors()
         lines.append(".save " + " ".join(saves))
         lines.append(".end")
         self.session = ngspice.Session("\n".join(lines) + "\n", context.folder / name, name)
@@ -163,14 +187,50 @@ class Rig(_Closing):
     def edge(self, cycle):
         return edge(cycle, self.period)
 
+    def _detectors(self):
+        return [f"v({self.prefix}{side}_{n:02d})" for n in self.slices for side in ("above", "below")]
+
+    def _fired(self):
+        """Every slice's decision from its detectors, or None while any slice is still undecided."""
+        levels = self.session.values(self._detectors())
+        decisions = []
+        for n, above, below in zip(self.slices, levels[0::2], levels[1::2]):
+            if above > self.vdd / 2 and below > self.vdd / 2:
+                raise ngspice.SimulationError(f"{self.session.folder}: both detectors of slice {n} fired")
+            if above <= self.vdd / 2 and below <= self.vdd / 2:
+                return None
+            decisions.append(above > self.vdd / 2)
+        return decisions
+
     def run_cycle(self):
-        """Run to the reset phase after the next decision, and return every slice's latched decision."""
-        self.session.run_to(self.edge(self.cycle) + 0.6 * self.period, self.stop)
-        therms = self.session.values([f"v(therm_{n:02d})" for n in self.slices])
+        """Run to the next decision and return every slice's decision."""
+        edge = self.edge(self.cycle)
         self.cycle += 1
         if self.cycle > self.cycles:
             raise ngspice.SimulationError(f"{self.session.folder}: more cycles than the planned {self.cycles}")
+
+        # Stop early once every detector has fired
+        if self.change_after is not None:
+            pause = edge + self.change_after
+            while pause < edge + self.period / 2:
+                self.session.run_to(pause, self.stop, STEP)
+                decisions = self._fired()
+                if decisions is not None:
+                    return decisions
+                pause += LATE_STEP
+
+            # A latch still undecided at the falling edge leaves the last decision latched
+            self.unresolved += 1
+
+        self.session.run_to(edge + 0.6 * self.period, self.stop, STEP)
+        therms = self.session.values([f"v(therm_{n:02d})" for n in self.slices])
         return [level > self.vdd / 2 for level in therms]
+
+    def finish_cycle(self):
+        """Run on to the reset phase of the last decision, where the latched outputs are final."""
+        time = self.edge(self.cycle - 1) + 0.6 * self.period
+        if time > self.session.time:
+            self.session.run_to(time, self.stop, STEP)
 
     def set_levels(self, levels):
         self.levels = list(levels)
@@ -205,6 +265,64 @@ def ideal(n):
     return search.ideal_threshold(n)
 
 
+def dc_thresholds(context, name, slices, code_sets, centres=None, body="fixture", window=0.2, step=0.02,
+                  extra_lines=(), vdd=None, temp=None):
+    """Each slice's threshold in reset for each set of trim codes, from one batch run.
+
+    clk is held low, so the slices sit in reset with the equalizer and the pull-ups on, and each
+    input pair is swept over its centre +- window. The threshold is where v(outb) - v(outa) rises
+    through zero. Returns one list of (threshold, side) a code set, where side is 0 inside the
+    sweep and -1 or +1 for a threshold under or over it, given as the sweep's end.
+    """
+    slices = list(slices)
+    centres = [ideal(n) for n in slices] if centres is None else [float(value) for value in centres]
+    vdd = context.vdd if vdd is None else vdd
+    temp = context.temp if temp is None else temp
+    lines = [f"* {name} at {context.corner}, thresholds in reset", f".include {context.header}",
+             f".include {context.netlist}", SOLVER, *extra_lines]
+    body_part, prefix = body_lines(slices, body)
+    lines += body_part
+
+    # Sweep every input pair about its own centre from one source
+    lines.append("vsweep sweep 0 0")
+    for n, centre in zip(slices, centres):
+        lines += [f"vpc_{n:02d} pc_{n:02d} 0 {VCM + centre / 2:.9g}", f"ep_{n:02d} ip_{n:02d} pc_{n:02d} sweep 0 0.5",
+                  f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} 3000",
+                  f"vnc_{n:02d} nc_{n:02d} 0 {VCM - centre / 2:.9g}", f"en_{n:02d} in_{n:02d} nc_{n:02d} sweep 0 -0.5",
+                  f"rin_{n:02d} in_{n:02d} vinn_{n:02d} 3000"]
+    lines += supply_lines() + ["vclk clk_source 0 0", "rclk clk_source clk 100"] + trim_lines(slices, code_sets[0])
+    lines.append(".save " + " ".join(f"v({prefix}xs{n:02d}.{side})" for n in slices for side in ("outa", "outb")))
+
+    # One sweep a code set, written as plain columns
+    lines += [".control", "unset wr_vecnames", "unset wr_singlescale"]
+    for index, codes in enumerate(code_sets):
+        if index:
+            lines += [f"alter {source} dc = {level:.9g}" for source, level in trim_settings(slices, codes, vdd).items()]
+        lines.append(f"dc vsweep {-window:.9g} {window:.9g} {step:.9g}")
+        lines += [f"let d{n:02d} = v({prefix}xs{n:02d}.outb) - v({prefix}xs{n:02d}.outa)" for n in slices]
+        lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"d{n:02d}" for n in slices))
+    lines += [".endc", ".end"]
+
+    folder = context.folder / name
+    log = ngspice.run_batch("\n".join(lines) + "\n", folder, name)
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(temperatures) != len(code_sets) or any(abs(value - temp) > 0.01 for value in temperatures):
+        raise ngspice.SimulationError(f"{folder}: ran at {temperatures} C, expected {len(code_sets)} sweeps at {temp} C")
+
+    found = []
+    for index in range(len(code_sets)):
+        levels, differences = ngspice.read_wrdata(folder / f"{name}_{index}.txt", len(slices))
+        row = []
+        for n, centre, difference in zip(slices, centres, differences):
+            try:
+                level, side = search.sweep_threshold(levels, difference)
+            except (search.SearchError, measure.MeasureError) as error:
+                raise ngspice.SimulationError(f"{folder}: slice {n}, code set {index}: {error}") from None
+            row.append((centre + level, side))
+        found.append(row)
+    return found
+
+
 def child_seconds():
     """CPU time of the finished ngspice runs of this process."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -227,7 +345,7 @@ class Macro(_Closing):
         slices = range(make_top.SLICES)
         trims = " ".join(f"trim_{n:02d}_{bit}" for n in slices for bit in range(BITS))
         therms = " ".join(f"therm_{n:02d}" for n in slices)
-        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}"]
+        lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}", SOLVER]
         lines += list(extra_lines)
         lines.append(f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}")
         lines.append(f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash")
@@ -253,9 +371,9 @@ class Macro(_Closing):
         The input moves to next_level at change_after, once this cycle's decision is made.
         """
         if next_level is not None:
-            self.session.run_to(self.edge(self.cycle) + change_after, self.stop)
+            self.session.run_to(self.edge(self.cycle) + change_after, self.stop, STEP)
             self.set_level(next_level)
-        self.session.run_to(self.edge(self.cycle) + read_after, self.stop)
+        self.session.run_to(self.edge(self.cycle) + read_after, self.stop, STEP)
         bits = self.session.values([f"v(code_{bit})" for bit in range(4)])
         self.cycle += 1
         return sum(1 << bit for bit, level in enumerate(bits) if level > self.vdd / 2)

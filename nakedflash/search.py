@@ -5,6 +5,8 @@ import operator
 import random
 from dataclasses import dataclass
 
+from . import measure
+
 SLICES = 15
 REFERENCE = 0.35
 TRIM_BITS = 6
@@ -227,3 +229,157 @@ def level_decider(slices, code=0):
     def decide(levels):
         return [part.decide(level, code) for part, level in zip(slices, levels, strict=True)]
     return decide
+
+
+def sweep_threshold(levels, differences):
+    """Threshold of a DC sweep, where v(outb) - v(outa) rises through zero, as (level, side).
+
+    side is 0 for a crossing inside the sweep. A difference that stays above zero puts the
+    threshold under the sweep (side -1, level the first point), and one that stays below puts
+    it over the sweep (side +1, level the last point).
+    """
+    crossings = measure.zero_crossings(levels, differences)
+    if len(crossings) > 1:
+        raise SearchError(f"{len(crossings)} crossings, at " + ", ".join(f"{level:.6g}" for level in crossings))
+    if not crossings:
+        if all(value >= 0 for value in differences):
+            return float(levels[0]), -1
+        if all(value <= 0 for value in differences):
+            return float(levels[-1]), 1
+        raise SearchError("the difference is zero over part of the sweep and crosses nowhere")
+    if not differences[0] < 0 < differences[-1]:
+        raise SearchError(f"the difference falls through zero at {crossings[0]:.6g}, so the outputs are swapped")
+    return crossings[0], 0
+
+
+class Bracket:
+    """What the decisions so far say about one threshold, starting from an expected interval."""
+
+    def __init__(self, low, high):
+        self.low = float(low)
+        self.high = float(high)
+        self.seen_low = False
+        self.seen_high = False
+
+    def record(self, level, above):
+        if above and (not self.seen_high or level < self.high):
+            self.high = float(level)
+            self.seen_high = True
+        elif not above and (not self.seen_low or level > self.low):
+            self.low = float(level)
+            self.seen_low = True
+
+    @property
+    def known(self):
+        return self.seen_low and self.seen_high
+
+    def above(self, level, margin):
+        """A level margin above both the threshold's upper bound and the level to be decided."""
+        return max(level, self.high) + margin
+
+    def below(self, level, margin):
+        """A level margin below both the threshold's lower bound and the level to be decided."""
+        return min(level, self.low) - margin
+
+
+def bracket_decisions(half_width, resolution, factor=2.0, widenings=4):
+    """Most decisions that bracket_thresholds can take for one slice."""
+    widest = 2 * half_width * factor ** widenings
+    return 2 + widenings + bisection_steps([0.0], [widest], resolution)
+
+
+def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, highest=None,
+                       factor=2.0, widenings=4, saturated=None):
+    """Thresholds of all slices, each bisected from centre +- half_width, with one decide call a step.
+
+    Each slice first decides at both ends of its bracket. An end that does not hold the flip
+    becomes the far end of the next bracket, and the near end moves out to centre -+ half_width
+    x factor^k, up to widenings times, after which SearchError is raised. A bracket is clipped
+    at lowest and highest. A slice that still does not flip there raises SearchError, unless a
+    list is given as saturated: its index is then added there and its result is that limit.
+    """
+    centres = [float(value) for value in centres]
+    count = len(centres)
+    lowest = [-math.inf] * count if lowest is None else [float(value) for value in lowest]
+    highest = [math.inf] * count if highest is None else [float(value) for value in highest]
+    if count == 0 or len(lowest) != count or len(highest) != count:
+        raise ValueError(f"need one centre and limit a slice, got {count} centres, "
+                         f"{len(lowest)} lower and {len(highest)} upper limits")
+    for index, (centre, bottom, top) in enumerate(zip(centres, lowest, highest)):
+        if not bottom <= centre <= top or not bottom < top:
+            raise ValueError(f"slice {index}: centre {centre!r} outside its limits {bottom!r} to {top!r}")
+    if not half_width > 0 or not resolution > 0:
+        raise ValueError(f"half width and resolution must be positive, got {half_width!r} and {resolution!r}")
+    if not factor > 1:
+        raise ValueError(f"widening factor must exceed 1, got {factor!r}")
+    widenings = _integer(widenings, 0, 64, "widenings")
+
+    low = [max(centre - half_width, bottom) for centre, bottom in zip(centres, lowest)]
+    high = [min(centre + half_width, top) for centre, top in zip(centres, highest)]
+    low_held = [False] * count
+    high_held = [False] * count
+    reach = [half_width] * count
+    widened = [0] * count
+    result = [None] * count
+
+    def widen(index, side):
+        widened[index] += 1
+        if widened[index] > widenings:
+            raise SearchError(f"slice {index}: no flip between {low[index]:.6g} and {high[index]:.6g} "
+                              f"after {widenings} widenings from {centres[index]:.6g}")
+        reach[index] *= factor
+        if side < 0:
+            low[index] = max(centres[index] - reach[index], lowest[index])
+        else:
+            high[index] = min(centres[index] + reach[index], highest[index])
+
+    def saturate(index, limit, where):
+        if saturated is None:
+            raise SearchError(f"slice {index} {where} its limit {limit:.6g}")
+        saturated.append(index)
+        result[index] = limit
+
+    while any(value is None for value in result):
+        # Check each end, then bisect
+        levels = []
+        for index in range(count):
+            if result[index] is not None:
+                levels.append(result[index])
+            elif not low_held[index]:
+                levels.append(low[index])
+            elif not high_held[index]:
+                levels.append(high[index])
+            else:
+                levels.append((low[index] + high[index]) / 2)
+        decisions = _decisions(decide(list(levels)), count)
+
+        # Keep the part that holds the threshold
+        for index, above in enumerate(decisions):
+            if result[index] is not None:
+                continue
+            if not low_held[index]:
+                if not above:
+                    low_held[index] = True
+                elif low[index] <= lowest[index]:
+                    saturate(index, lowest[index], "above at every level down to")
+                    continue
+                else:
+                    high[index], high_held[index] = low[index], True
+                    widen(index, -1)
+            elif not high_held[index]:
+                if above:
+                    high_held[index] = True
+                elif high[index] >= highest[index]:
+                    saturate(index, highest[index], "below at every level up to")
+                    continue
+                else:
+                    low[index], low_held[index] = high[index], True
+                    widen(index, 1)
+            elif above:
+                high[index] = levels[index]
+            else:
+                low[index] = levels[index]
+            if low_held[index] and high_held[index] and high[index] - low[index] <= resolution * (1 + 1e-9):
+                result[index] = (low[index] + high[index]) / 2
+
+    return result

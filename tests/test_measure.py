@@ -10,8 +10,12 @@ from nakedflash.measure import (
     crossing_time,
     delay,
     power_mw,
+    settling_time,
     sigma,
     worst_abs,
+    zero_crossing,
+    zero_crossing_quadratic,
+    zero_crossings,
 )
 
 NS = 1e-9
@@ -202,3 +206,146 @@ def test_sigma():
 def test_sigma_fails(values):
     with pytest.raises(MeasureError):
         sigma(values)
+
+
+# Zero crossings
+
+GRID = [-0.45 + 0.05 * index for index in range(19)]
+
+
+@pytest.mark.parametrize("slope", [-0.136, 0.136, -2.0])
+def test_zero_crossing_of_line(slope):
+    found = zero_crossing(GRID, [slope * (x - 0.0123) for x in GRID])
+    print(f"slope {slope}: crossing at {found * 1e3:.6f} mV")
+    assert found == pytest.approx(0.0123, abs=1e-12)
+
+
+def test_zero_crossing_of_curve_between_samples():
+    # A parabola through zero at 20 mV, sampled every 50 mV: the chord gives the known answer
+    values = [(x - 0.02) * (x + 1.0) for x in GRID]
+    found = zero_crossing(GRID, values)
+    first, second = (0.0 - 0.02) * 1.0, (0.05 - 0.02) * 1.05
+    assert found == pytest.approx(0.0 - first * 0.05 / (second - first), abs=1e-12)
+    assert found == pytest.approx(0.02, abs=1e-3)
+
+
+def test_zero_crossing_on_a_sample():
+    assert zero_crossing([0.0, 1.0, 2.0], [1.0, 0.0, -1.0]) == 1.0
+    assert zero_crossing([0.0, 1.0, 2.0, 3.0], [1.0, 0.0, 0.0, -1.0]) == 1.0
+
+
+def test_touching_zero_is_no_crossing():
+    assert zero_crossings([0.0, 1.0, 2.0], [1.0, 0.0, 1.0]) == []
+    with pytest.raises(MeasureError):
+        zero_crossing([0.0, 1.0, 2.0], [1.0, 0.0, 1.0])
+
+
+def test_zero_crossings_lists_each():
+    found = zero_crossings([0.0, 1.0, 2.0, 3.0], [1.0, -1.0, -1.0, 3.0])
+    assert found == [pytest.approx(0.5), pytest.approx(2.25)]
+
+
+@pytest.mark.parametrize(
+    "axis, values",
+    [
+        ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0]),
+        ([0.0, 1.0, 2.0], [-1.0, 1.0, -1.0]),
+        ([0.0, 1.0, 2.0], [1.0, float("nan"), -1.0]),
+        ([0.0, 1.0], [1.0, -1.0, 2.0]),
+        ([0.0], [0.0]),
+        ([0.0, 1.0], ["1", "minus one"]),
+    ],
+)
+def test_zero_crossing_fails(axis, values):
+    with pytest.raises(MeasureError):
+        zero_crossing(axis, values)
+
+
+# Settling
+
+def test_settling_of_exponential():
+    tau = 50 * NS
+    times = [index * 0.1 * NS for index in range(20001)]
+    values = [0.6 * (1 - math.exp(-time / tau)) for time in times]
+    found = settling_time(times, values, 0.01)
+    print(f"1 % settling of a 50 ns exponential {found / NS:.2f} ns")
+    assert found == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert settling_time(times, values, 0.001) == pytest.approx(tau * math.log(1000), rel=1e-3)
+
+
+def test_settling_after_a_late_excursion():
+    times = [0.0, 10 * NS, 20 * NS, 30 * NS, 40 * NS, 50 * NS]
+    values = [0.0, 1.0, 1.0, 0.9, 1.0, 1.0]
+    # leaves the 1 % band after 20 ns and re-enters at 0.99 V, 39 ns
+    assert settling_time(times, values, 0.01) == pytest.approx(39 * NS, rel=1e-9)
+
+
+def test_settling_counts_from_the_first_sample():
+    times = [100 * NS, 110 * NS, 120 * NS]
+    values = [1.2, 0.6, 0.6]
+    assert settling_time(times, values, 0.01) == pytest.approx(9.9 * NS, rel=1e-9)
+    assert settling_time(times, [0.6, 0.6, 0.6], 0.01) == 0.0
+
+
+def test_settling_from_above_and_below_differ():
+    times = [0.0, 10 * NS, 20 * NS]
+    assert settling_time(times, [2.0, 1.0, 1.0], 0.1) == pytest.approx(9 * NS, rel=1e-9)
+    assert settling_time(times, [0.0, 1.0, 1.0], 0.1) == pytest.approx(9 * NS, rel=1e-9)
+    assert settling_time(times, [0.0, -1.0, -1.0], 0.1) == pytest.approx(9 * NS, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "times, values, fraction",
+    [
+        ([0.0, 1.0], [1.0, 1.0], 0.0),
+        ([0.0, 1.0], [1.0, 1.0], 1.5),
+        ([0.0, 1.0], [1.0, 0.0], 0.01),
+        ([0.0, 1.0], [1.0, float("nan")], 0.01),
+        ([0.0, 1.0, 2.0], [1.0, 1.0], 0.01),
+        ([1.0, 0.0], [1.0, 1.0], 0.01),
+    ],
+)
+def test_settling_fails(times, values, fraction):
+    with pytest.raises(MeasureError):
+        settling_time(times, values, fraction)
+
+
+@pytest.mark.parametrize("root", [-0.4213, -0.0417, 0.0123, 0.3981])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_quadratic_crossing_is_exact_on_a_parabola(root, sign):
+    grid = [-0.55 + 0.1 * index for index in range(12)]
+    values = [sign * (x - root) * (x + 1.7) * 0.2 for x in grid]
+    found = zero_crossing_quadratic(grid, values)
+    chord = zero_crossing(grid, values)
+    print(f"root {root * 1e3:+.2f} mV: parabola {found * 1e3:+.6f} mV, chord {chord * 1e3:+.6f} mV")
+    assert found == pytest.approx(root, abs=1e-12)
+
+
+def test_quadratic_crossing_beats_the_chord_on_a_cubic():
+    grid = [-0.55 + 0.1 * index for index in range(12)]
+    values = [-0.136 * (x - 0.2987) - 0.02 * (x - 0.2987) ** 2 + 0.01 * (x - 0.2987) ** 3 for x in grid]
+    error = abs(zero_crossing_quadratic(grid, values) - 0.2987)
+    chord = abs(zero_crossing(grid, values) - 0.2987)
+    print(f"errors: parabola {error * 1e6:.3f} uV, chord {chord * 1e6:.3f} uV")
+    assert error < 5e-5
+    assert error < chord / 5
+
+
+def test_quadratic_crossing_at_the_ends_of_the_sweep():
+    grid = [0.0, 0.1, 0.2, 0.3]
+    assert zero_crossing_quadratic(grid, [(x - 0.05) * (x + 1) for x in grid]) == pytest.approx(0.05, abs=1e-12)
+    assert zero_crossing_quadratic(grid, [(x - 0.25) * (x + 1) for x in grid]) == pytest.approx(0.25, abs=1e-12)
+    assert zero_crossing_quadratic([0.0, 1.0], [1.0, -1.0]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "axis, values",
+    [
+        ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0]),
+        ([0.0, 1.0, 2.0, 3.0], [-1.0, 1.0, -1.0, 1.0]),
+        ([0.0, 1.0, 2.0], [1.0, float("inf"), -1.0]),
+    ],
+)
+def test_quadratic_crossing_fails(axis, values):
+    with pytest.raises(MeasureError):
+        zero_crossing_quadratic(axis, values)

@@ -80,3 +80,48 @@ def test_last_crossing_is_none_without_a_crossing(tmp_path):
         assert session.last_crossing("v(b)", 2.0, 1e-9, 6e-9) is None
         with pytest.raises(ngspice.SimulationError):
             session.when("v(b)", 2.0, True, 1e-9)
+
+
+def test_wrdata_round_trip(tmp_path):
+    deck = RC.replace(".end", ".control\ndc v1 0 1 0.25\nlet twice = 2 * v(b)\n"
+                              "wrdata columns.txt v(b) twice\n.endc\n.end")
+    ngspice.run_batch(deck, tmp_path, "columns")
+    scale, (level, twice) = ngspice.read_wrdata(tmp_path / "columns.txt", 2)
+    print(f"sweep {scale}, v(b) {level}")
+    assert scale == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0])
+    assert level == pytest.approx(scale)
+    assert twice == pytest.approx([2 * value for value in scale])
+
+
+@pytest.mark.parametrize(
+    "text, count",
+    [
+        ("0 1 0 2\n1 1 1 2\n", 3),
+        ("0 1 0 2\n1 1 2 2\n", 2),
+        ("0 1 0 2\n1 1 1 x\n", 2),
+        ("", 1),
+    ],
+)
+def test_wrdata_rejects_garbled_files(tmp_path, text, count):
+    path = tmp_path / "columns.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_wrdata(path, count)
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_value_at_a_time_follows_the_rc(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        session.alter({"v1": 1.0})
+        session.run_to(4e-9, 10e-9, step="10p")
+        found = session.at("v(b)", 2e-9)
+        print(f"v(b) one time constant after the step: {found:.4f} V")
+        assert found == pytest.approx(1 - math.exp(-1), abs=5e-3)
+        assert session.at("v(a)", 0.5e-9) == pytest.approx(0.0, abs=1e-9)
+        with pytest.raises(ngspice.SimulationError):
+            session.at("v(b)", 8e-9)
