@@ -31,7 +31,8 @@ run: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
+	$(SIGNOFF) run -j $(JOBS) signoff/slice.toml
 	$(SIGNOFF) run -j $(JOBS) signoff/nakedflash.toml
 
 pending:

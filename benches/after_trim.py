@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Post-trim threshold bench"""
 
+import math
 import sys
 import time
 from pathlib import Path
@@ -11,6 +12,11 @@ from nakedflash import measure, rig, search  # noqa: E402
 POINTS = [(1.08, 0.0), (1.08, 70.0), (1.32, 0.0), (1.32, 70.0)]
 WINDOW = 0.25
 RESOLUTION = 5e-4
+# The transient threshold lay 4 mV under to 13 mV over the DC one at code 0 (signoff sim offsets at
+# tt, two samples, extracted slice). An 8 mV half width takes 6 decisions, or 7 with the one widening to 16 mV.
+HALF_WIDTH = 8e-3
+# Widen until the bracket can reach either window edge
+WIDENINGS = math.ceil(math.log2(2 * WINDOW / HALF_WIDTH))
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
 
@@ -25,37 +31,57 @@ def main():
     start = time.process_time()
     slices = list(range(search.SLICES))
     ideals = [rig.ideal(n) for n in slices]
+    lowest = [v - WINDOW for v in ideals]
+    highest = [v + WINDOW for v in ideals]
 
-    # run the production search at 27 C and 1.2 V with the input at each ideal threshold
+    # Run the production search at 27 C and 1.2 V with the input at each ideal threshold
     rig.progress(f"after_trim: {context.corner} sample {context.seed}, search")
     with rig.Rig(context, "search", slices, [0] * len(slices), ideals, cycles=search.TRIM_BITS + 1,
-                 extra_lines=conditions(SEARCH_VDD, SEARCH_TEMP)) as fixture:
+                 extra_lines=conditions(SEARCH_VDD, SEARCH_TEMP), change_after=rig.CHANGE_AFTER) as fixture:
         results = search.trim_search(fixture.decide_codes, slices)
         rig.check_temperature(fixture, SEARCH_TEMP)
+        unresolved = fixture.unresolved
     codes = [result.code for result in results]
     rig.progress("after_trim: codes " + " ".join(f"{code:+d}" for code in codes))
 
-    # bisect every trimmed threshold at each corner of supply and temperature
+    # Find every trimmed threshold at each corner of supply and temperature
     errors = []
+    shifts = []
     saturated = []
-    steps = search.bisection_steps([v - WINDOW for v in ideals], [v + WINDOW for v in ideals], RESOLUTION)
+    most = search.bracket_decisions(HALF_WIDTH, RESOLUTION, widenings=WIDENINGS)
     for vdd, temp in POINTS:
         name = f"v{vdd * 100:.0f}_t{temp:.0f}"
-        rig.progress(f"after_trim: {vdd} V {temp:g} C")
-        with rig.Rig(context, name, slices, codes, ideals, cycles=steps + 1, extra_lines=conditions(vdd, temp),
-                     saves=["v(xf.xs07.da)", "v(xf.xs07.db)"]) as fixture:
+        lines = conditions(vdd, temp)
+
+        # Take the DC threshold first
+        rig.progress(f"after_trim: {vdd} V {temp:g} C, DC thresholds")
+        found = rig.dc_thresholds(context, f"dc_{name}", slices, [codes], extra_lines=lines, vdd=vdd, temp=temp)[0]
+        dc = [threshold for threshold, _ in found]
+        centres = [min(max(v, low), high) for v, low, high in zip(dc, lowest, highest)]
+
+        # Bisect in transient about it
+        rig.progress(f"after_trim: {vdd} V {temp:g} C, at most {most} decisions")
+        with rig.Rig(context, name, slices, codes, centres, cycles=most + 1, extra_lines=lines,
+                     saves=["v(xf.xs07.da)"], change_after=rig.CHANGE_AFTER) as fixture:
             fixture.vdd = vdd
-            thresholds = search.bisect_thresholds(fixture.decide_levels, [v - WINDOW for v in ideals],
-                                                  [v + WINDOW for v in ideals], RESOLUTION, saturated)
+            thresholds = search.bracket_thresholds(fixture.decide_levels, centres, HALF_WIDTH, RESOLUTION, lowest,
+                                                   highest, widenings=WIDENINGS, saturated=saturated)
             rig.check_temperature(fixture, temp)
+            fixture.finish_cycle()
             drop = fixture.peak("v(xf.xs07.da)", fixture.cycle - 1)
+            unresolved += fixture.unresolved
         point = [(threshold - ideal) * 1e3 for threshold, ideal in zip(thresholds, ideals)]
         errors += point
+        shifts += [(threshold - level) * 1e3 for threshold, level in zip(thresholds, dc)]
+        rig.progress(f"after_trim: {vdd} V {temp:g} C, errors " + " ".join(f"{value:+.2f}" for value in point) + " mV")
         rig.print_figure(f"error_{name}_mv", measure.worst_abs(point))
         rig.print_figure(f"bank_drop_{name}_mv", drop * 1e3)
 
     rig.print_figure("error_mv", measure.worst_abs(errors))
+    rig.print_figure("from_dc_min_mv", min(shifts))
+    rig.print_figure("from_dc_max_mv", max(shifts))
     rig.print_figure("saturated", len(saturated))
+    rig.print_figure("unresolved", unresolved)
     rig.print_figure("flagged", sum(result.out_of_range for result in results))
     for n, code in zip(slices, codes):
         rig.print_figure(f"code_{n:02d}", code)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Offsets bench"""
 
+import math
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,11 @@ from nakedflash import rig, search  # noqa: E402
 
 WINDOW = 0.4
 RESOLUTION = 5e-4
+# The transient threshold lay 4 mV under to 13 mV over the DC one (signoff sim offsets at tt, two
+# samples, extracted slice). An 8 mV half width takes 6 decisions, or 7 with the one widening to 16 mV.
+HALF_WIDTH = 8e-3
+# Widen until the bracket can reach either window edge
+WIDENINGS = math.ceil(math.log2(2 * WINDOW / HALF_WIDTH))
 
 
 def main():
@@ -17,20 +23,37 @@ def main():
     start = time.process_time()
     slices = list(range(search.SLICES))
     ideals = [rig.ideal(n) for n in slices]
-    steps = search.bisection_steps([v - WINDOW for v in ideals], [v + WINDOW for v in ideals], RESOLUTION)
+    lowest = [v - WINDOW for v in ideals]
+    highest = [v + WINDOW for v in ideals]
 
-    # bisect every slice at code 0, one decision a step
-    rig.progress(f"offsets: {context.corner} sample {context.seed}, {steps} decisions")
-    with rig.Rig(context, "offsets", slices, [0] * len(slices), ideals, cycles=steps + 1) as fixture:
-        saturated = []
-        thresholds = search.bisect_thresholds(fixture.decide_levels, [v - WINDOW for v in ideals],
-                                              [v + WINDOW for v in ideals], RESOLUTION, saturated)
+    # Find every DC threshold at code 0
+    rig.progress(f"offsets: {context.corner} sample {context.seed}, DC thresholds")
+    dc = [threshold for threshold, _ in rig.dc_thresholds(context, "dc", slices, [[0] * len(slices)])[0]]
+    centres = [min(max(v, low), high) for v, low, high in zip(dc, lowest, highest)]
 
-    # report each threshold against its ideal
+    # Bisect each in transient about its DC threshold
+    most = search.bracket_decisions(HALF_WIDTH, RESOLUTION, widenings=WIDENINGS)
+    rig.progress(f"offsets: at most {most} decisions")
+    saturated = []
+    with rig.Rig(context, "offsets", slices, [0] * len(slices), centres, cycles=most + 1,
+                 change_after=rig.CHANGE_AFTER) as fixture:
+        thresholds = search.bracket_thresholds(fixture.decide_levels, centres, HALF_WIDTH, RESOLUTION, lowest,
+                                               highest, widenings=WIDENINGS, saturated=saturated)
+        decisions = fixture.cycle
+        unresolved = fixture.unresolved
+    for n, threshold, level in zip(slices, thresholds, dc):
+        rig.progress(f"offsets: slice {n} DC {level * 1e3:.2f} mV, transient {threshold * 1e3:.2f} mV")
+
+    # Report each threshold against its ideal
     for n, threshold, ideal in zip(slices, thresholds, ideals):
         rig.print_figure(f"offset_{n:02d}_mv", (threshold - ideal) * 1e3)
-    # a slice that never turned is reported at the window edge, so its offset is a lower bound
+    shifts = [(threshold - level) * 1e3 for threshold, level in zip(thresholds, dc)]
+    rig.print_figure("from_dc_min_mv", min(shifts))
+    rig.print_figure("from_dc_max_mv", max(shifts))
+    # A slice that never turned is reported at the window edge, so its offset is a lower bound
     rig.print_figure("saturated", len(saturated))
+    rig.print_figure("decisions", decisions)
+    rig.print_figure("unresolved", unresolved)
     rig.print_figure("cpu_s", time.process_time() - start + rig.child_seconds())
 
 

@@ -60,37 +60,137 @@ def macro_against_fixture(context):
 
 
 def early_split(context):
-    """At threshold + 5 mV, the output split when the bank drop first reaches 1 mV, and the bank drop at the decision."""
+    """At threshold + 5 mV, the output split and bank drop around the release, and the nodes at zero input."""
     nodes = ["v(xs07.outa)", "v(xs07.outb)", "v(xs07.da)", "v(xs07.db)", "v(xs07.xa)", "v(xs07.xb)"]
     window = 0.03
-    with rig.Rig(context, "early", [7], [0], [0.0], body="slices", saves=nodes + ["v(clk)", "v(clke)"],
+    with rig.Rig(context, "early", [7], [0], [0.0], body="slices", saves=nodes + ["v(clk)", "v(rst)"],
                  cycles=search.bisection_steps([-window], [window], RESOLUTION) + 3) as fixture:
+        session = fixture.session
         threshold = search.bisect_thresholds(fixture.decide_levels, [-window], [window], RESOLUTION)[0]
+
+        # Split at 5 mV overdrive, timed from the equalizer's release
         fixture.decide_levels([threshold + 0.005])
         cycle = fixture.cycle - 1
-        start = fixture.edge(cycle)
-        first = fixture.session.when("v(xs07.da)", 1e-3, True, start)
-        fixture.session.send("let split = v(xs07.outa) - v(xs07.outb)")
-        split = fixture.session.measure("max", "split", first, first + 1e-12)
-        drop = fixture.peak("v(xs07.da)", cycle)
-        clock = fixture.session.when("v(clk)", context.vdd / 2, True, start - 0.2e-9)
-        # zero input: outputs and latch nodes over the first 100 ps of evaluation
+        clock = session.when("v(clk)", context.vdd / 2, True, fixture.edge(cycle) - 0.2e-9)
+        release = session.when("v(rst)", context.vdd / 2, False, clock)
+        session.send("let split = v(xs07.outa) - v(xs07.outb)")
+        split = session.at("split", release)
+        split_later = session.at("split", release + 100e-12)
+        drop = session.at("v(xs07.da)", release)
+        peak = fixture.peak("v(xs07.da)", cycle)
+
+        # Zero input, nodes over the first 100 ps after the release
         fixture.decide_levels([threshold])
-        zero = fixture.edge(fixture.cycle - 1)
-        zero_clock = fixture.session.when("v(clke)", context.vdd / 2, True, zero - 0.2e-9)
+        zero = session.when("v(rst)", context.vdd / 2, False, fixture.edge(fixture.cycle - 1) - 0.2e-9)
         for node in nodes:
-            low = fixture.session.measure("min", node, zero_clock, zero_clock + 100e-12)
+            low = session.measure("min", node, zero, zero + 100e-12)
             rig.print_figure(f"zero_input_{node[7:-1]}_min_100ps_v", low)
     rig.print_figure("threshold_mv", threshold * 1e3)
-    rig.print_figure("bank_drop_1mv_after_clock_ps", (first - clock) * 1e12)
-    rig.print_figure("split_at_1mv_drop_mv", split * 1e3)
-    rig.print_figure("bank_drop_peak_mv", drop * 1e3)
+    rig.print_figure("release_after_clock_ps", (release - clock) * 1e12)
+    rig.print_figure("split_at_release_mv", split * 1e3)
+    rig.print_figure("split_100ps_after_release_mv", split_later * 1e3)
+    rig.print_figure("bank_drop_at_release_mv", drop * 1e3)
+    rig.print_figure("bank_drop_peak_mv", peak * 1e3)
 
 
+LSB = 0.05
+# Full-scale swings, then the mid-scale steps that toggle every binary pin
+SEQUENCE = [7, 8, 0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8, 15, 0, 8, 7, 12, 3]
+WARM_UP = 2
+CHANGE_AFTER = 0.3
+
+
+def centre(code):
+    return -0.375 + LSB * code
+
+
+def open_macro(context, name, saves):
+    return rig.Macro(context, name, [0] * search.SLICES, len(SEQUENCE) + 1, extra_lines=[".save " + " ".join(saves)])
+
+
+def convert_sequence(macro, name):
+    """Codes at the pins for the code-centre sequence, trim code 0, run on to the edge after the last cycle.
+
+    The input moves 0.3 of a period after each rising edge, once the slices have decided,
+    so each centre settles over most of the cycle as in the codes bench.
+    """
+    macro.set_level(centre(SEQUENCE[0]))
+    codes = []
+    for index, code in enumerate(SEQUENCE):
+        following = centre(SEQUENCE[index + 1]) if index + 1 < len(SEQUENCE) else None
+        codes.append(macro.run_cycle(macro.period - 0.2e-9, macro.period * CHANGE_AFTER, following))
+        rig.progress(f"review {name}: centre {code:2d} gave {codes[-1]:2d}")
+    macro.session.run_to(macro.edge(len(SEQUENCE)) + 0.1e-9, macro.stop, rig.STEP)
+    rig.check_temperature(macro, macro.context.temp)
+    return codes
+
+
+def reference(context):
+    """Largest move of vrefp - vrefn from its source value while the slices decide, whole macro."""
+    detectors = [f"v(xq.{side}_{n:02d})" for n in range(search.SLICES) for side in ("above", "below")]
+    with open_macro(context, "reference", ["v(xq.rst)", "v(clk)"] + detectors) as macro:
+        codes = convert_sequence(macro, "reference")
+        session = macro.session
+        session.send("let reference = v(vrefp) - v(vrefn)",
+                     *(f"let fired_{n:02d} = v(xq.above_{n:02d}) + v(xq.below_{n:02d})" for n in range(search.SLICES)))
+        source = rig.VREFP - rig.VREFN
+        at_release = []
+        deciding = []
+        decided_after = []
+        for cycle in range(WARM_UP, len(SEQUENCE)):
+            clock = session.when("v(clk)", context.vdd / 2, True, macro.edge(cycle) - 0.2e-9)
+            release = session.when("v(xq.rst)", context.vdd / 2, False, clock)
+            last = max(session.when(f"fired_{n:02d}", context.vdd / 2, True, release) for n in range(search.SLICES))
+            at_release.append(session.at("reference", release) - source)
+            deciding += [session.measure(kind, "reference", release, last) - source for kind in ("max", "min")]
+            decided_after.append(last - clock)
+            rig.progress(f"review reference: cycle {cycle}, {at_release[-1] * 1e3:+.3f} mV at the release, "
+                         f"{max(deciding[-2:], key=abs) * 1e3:+.3f} mV until the last slice decided "
+                         f"{decided_after[-1] * 1e9:.2f} ns after the clock edge")
+    rig.print_figure("reference_at_release_mv", max(at_release, key=abs) * 1e3)
+    rig.print_figure("reference_deciding_mv", max(deciding, key=abs) * 1e3)
+    rig.print_figure("last_decision_ns", max(decided_after) * 1e9)
+    rig.print_figure("wrong_cycles", sum(code != found for code, found in list(zip(SEQUENCE, codes))[WARM_UP:]))
+
+
+def settling(context):
+    """Time from the rising clock edge until every code pin stays within 10 % of a rail."""
+    with open_macro(context, "settling", ["v(clk)"]) as macro:
+        codes = convert_sequence(macro, "settling")
+        session = macro.session
+        low, high = 0.1 * context.vdd, 0.9 * context.vdd
+        settled = []
+        middle = []
+        for cycle in range(WARM_UP, len(SEQUENCE)):
+            clock = session.when("v(clk)", context.vdd / 2, True, macro.edge(cycle) - 0.2e-9)
+
+            # Code changes only after the capture, so look from just before it to the next edge
+            start, stop = macro.edge(cycle) + macro.period / 2 - 0.3e-9, macro.edge(cycle + 1)
+            edges = []
+            crossings = []
+            for bit in range(4):
+                pin = f"v(code_{bit})"
+                edges += [session.last_crossing(pin, level, start, stop) for level in (low, high)]
+                crossings.append(session.last_crossing(pin, context.vdd / 2, start, stop))
+                final = session.at(pin, stop)
+                if low < final < high:
+                    raise SystemExit(f"review settling: code_{bit} at {final:.3f} V at the end of cycle {cycle}")
+            edges = [time for time in edges if time is not None]
+            crossings = [time for time in crossings if time is not None]
+            settled.append(max(edges) - clock if edges else 0.0)
+            middle.append(max(crossings) - clock if crossings else 0.0)
+            rig.progress(f"review settling: cycle {cycle}, code {codes[cycle]:2d}, pins settled "
+                         f"{settled[-1] * 1e9:.3f} ns after the clock edge")
+    rig.print_figure("code_settled_ns", max(settled) * 1e9)
+    rig.print_figure("code_valid_ns", max(middle) * 1e9)
+    rig.print_figure("wrong_cycles", sum(code != found for code, found in list(zip(SEQUENCE, codes))[WARM_UP:]))
+
+
+# Instance names of the slice's own devices, and of the fingers and pull-ups in their own subcircuits
 GROUPS = {
-    "units": r"x[ir][ab]\d+", "fingers": r"xf[pn]\d", "steering": r"xs[np][ab]\d", "trim_inverters": r"xt[np]\d",
-    "latch_nmos": r"xn[ab]", "latch_pmos": r"xp[ab]", "evaluate": r"xe[ab]", "reset": r"xs[abq]",
-    "clamps": r"xc[abnp]", "output_inverters": r"xo[ab][np]",
+    "units": r"x[ir][ab]\d+", "fingers": r"slice_chain1\.xf", "steering": r"xs[np][ab]\d",
+    "trim_inverters": r"xt[np]\d", "latch_nmos": r"xn[ab]", "latch_pmos": r"xp[ab]|xh",
+    "pullups": r"slice_pullup\.x\w+", "equalizer": r"xe[np]|xtie", "detectors": r"xd[ab][pnfr]|xi[ab][np]",
 }
 
 
@@ -99,15 +199,21 @@ def groups(context):
     if not context.seed:
         raise SystemExit("review groups: give a sample, for example NAKEDFLASH_SEED=1")
     whole = context.netlist.read_text()
-    start = whole.index(".subckt slice ")
-    end = whole.index(".ends slice", start)
+    start = whole.index(".subckt slice_chain1 ")
+    end = whole.index(".ends slice\n", start)
     window = 0.4
     for name, pattern in GROUPS.items():
         lines = []
+        subcircuit = None
         for line in whole[start:end].split("\n"):
+            opening = re.match(r"\.subckt (\w+)", line)
+            if opening:
+                subcircuit = opening.group(1)
             instance = re.match(r"(x\w+) ", line)
-            if instance and "sg13_lv_" in line and not re.fullmatch(pattern, instance.group(1)):
-                line = re.sub(r"(sg13_lv_[np]mos)", r"\1 mm_ok=0", line)
+            if instance and "sg13_lv_" in line:
+                device = instance.group(1) if subcircuit == "slice" else f"{subcircuit}.{instance.group(1)}"
+                if not re.fullmatch(pattern, device):
+                    line = re.sub(r"(sg13_lv_[np]mos)", r"\1 mm_ok=0", line)
             lines.append(line)
         netlist = context.folder / f"cells_{name}.spice"
         netlist.write_text(whole[:start] + "\n".join(lines) + whole[end:])
@@ -120,7 +226,8 @@ def groups(context):
         rig.print_figure(f"saturated_{name}", len(saturated))
 
 
-RUNS = {"hysteresis": hysteresis, "macro": macro_against_fixture, "early": early_split, "groups": groups}
+RUNS = {"hysteresis": hysteresis, "macro": macro_against_fixture, "early": early_split, "groups": groups,
+        "reference": reference, "settling": settling}
 
 
 def main():

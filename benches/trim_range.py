@@ -9,45 +9,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nakedflash import rig, search  # noqa: E402
 
 SLICE = 7
-WIDE = 0.2
-NARROW = 0.006
 RESOLUTION = 1e-4
-ENDS = (search.CODE_MIN, 0, search.CODE_MAX)
-
-
-def bisect_at(fixture, code, low, high):
-    fixture.set_codes([code])
-    try:
-        return search.bisect_thresholds(fixture.decide_levels, [low], [high], RESOLUTION)[0]
-    except search.SearchError:
-        # retry wide, because a step far from the interpolation is itself the finding
-        rig.progress(f"trim_range: code {code:+d} outside its window, searching wide")
-        return search.bisect_thresholds(fixture.decide_levels, [-WIDE], [WIDE], RESOLUTION)[0]
+HALF_WIDTH = 3.2e-3
+WIDENINGS = 6
 
 
 def main():
     context = rig.Context.from_environment("trim_range")
     start = time.process_time()
-    codes = range(search.CODE_MIN, search.CODE_MAX + 1)
-    wide = search.bisection_steps([-WIDE], [WIDE], RESOLUTION)
-    narrow = search.bisection_steps([-NARROW], [NARROW], RESOLUTION)
-    cycles = len(ENDS) * wide + (len(codes) - len(ENDS)) * narrow + 1
-    spare = 4 * wide
-    rig.progress(f"trim_range: {context.corner}, slice {SLICE}, {cycles} decisions")
+    codes = list(range(search.CODE_MIN, search.CODE_MAX + 1))
 
-    with rig.Rig(context, "trim_range", [SLICE], [0], [0.0], body="slices", cycles=cycles + spare) as fixture:
-        # find the end codes and code 0 in a wide window
-        thresholds = {code: bisect_at(fixture, code, -WIDE, WIDE) for code in ENDS}
-        low_step = (thresholds[0] - thresholds[search.CODE_MIN]) / -search.CODE_MIN
-        high_step = (thresholds[search.CODE_MAX] - thresholds[0]) / search.CODE_MAX
+    # Take the DC threshold at every code in one batch run
+    rig.progress(f"trim_range: {context.corner}, slice {SLICE}, DC thresholds at {len(codes)} codes")
+    found = rig.dc_thresholds(context, "dc", [SLICE], [[code] for code in codes], body="slices")
+    dc = {code: row[0][0] for code, row in zip(codes, found)}
 
-        # find every other code near its interpolated threshold
+    # Bisect each code in transient about its DC threshold
+    most = search.bracket_decisions(HALF_WIDTH, RESOLUTION, widenings=WIDENINGS)
+    rig.progress(f"trim_range: at most {most} decisions a code")
+    thresholds = {}
+    with rig.Rig(context, "trim_range", [SLICE], [codes[0]], [dc[codes[0]]], body="slices",
+                 cycles=len(codes) * most + 1, change_after=rig.CHANGE_AFTER) as fixture:
         for code in codes:
-            if code in thresholds:
-                continue
-            guess = thresholds[0] + code * (low_step if code < 0 else high_step)
-            thresholds[code] = bisect_at(fixture, code, guess - NARROW, guess + NARROW)
-            rig.progress(f"trim_range: code {code:+d} at {thresholds[code] * 1e3:.2f} mV")
+            fixture.set_codes([code])
+            thresholds[code] = search.bracket_thresholds(fixture.decide_levels, [dc[code]], HALF_WIDTH, RESOLUTION,
+                                                         widenings=WIDENINGS)[0]
+            rig.progress(f"trim_range: code {code:+d} DC {dc[code] * 1e3:.2f} mV, transient {thresholds[code] * 1e3:.2f} mV")
+        decisions = fixture.cycle
+        unresolved = fixture.unresolved
 
     steps = [thresholds[code + 1] - thresholds[code] for code in codes if code < search.CODE_MAX]
     rig.print_figure("up_mv", (thresholds[search.CODE_MAX] - thresholds[0]) * 1e3)
@@ -60,6 +49,14 @@ def main():
         name = f"step_at_{'m' if code < 0 else 'p'}{abs(code)}_mv"
         rig.print_figure(name, (thresholds[lower + 1] - thresholds[lower]) * 1e3)
     rig.print_figure("threshold_code0_mv", thresholds[0] * 1e3)
+    dc_steps = [dc[code + 1] - dc[code] for code in codes if code < search.CODE_MAX]
+    rig.print_figure("dc_step_min_mv", min(dc_steps) * 1e3)
+    rig.print_figure("dc_step_max_mv", max(dc_steps) * 1e3)
+    shifts = [(thresholds[code] - dc[code]) * 1e3 for code in codes]
+    rig.print_figure("from_dc_min_mv", min(shifts))
+    rig.print_figure("from_dc_max_mv", max(shifts))
+    rig.print_figure("decisions", decisions)
+    rig.print_figure("unresolved", unresolved)
     rig.print_figure("cpu_s", time.process_time() - start + rig.child_seconds())
 
 

@@ -189,10 +189,4 @@ xdbr xb hdr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=
 xibn below xb vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xibp below xb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* Wire estimates
-cwda da vss 10f $ bank drain bus, about 60 um of Metal2
-cwdb db vss 10f
-cwoa outa vss 3f
-cwob outb vss 3f
-
 .ends slice

@@ -1,6 +1,7 @@
 """Comparator slice layout."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -60,6 +61,19 @@ ENDCAP = 0.18
 
 # Metal3 lanes of the reference gates beside their gate centres, one offset for each bank row
 LANES = [-0.9, -0.3, 0.3, 0.9]
+
+# Trim bits of each pair of chain rows, in groups from left to right, each group nested outermost first
+TRIM_ROWS = [[[0, 5]], [[2], [4], [1], [3]]]
+
+# Groups whose members share one gate centroid. Bit 5 has one finger a chain, so its two fingers are
+# stacked at one x instead.
+MATCHED = [
+    ("banks", [r"xia\d+", r"xra\d+", r"xib\d+", r"xrb\d+"]),
+    ("latch nMOS", ["xna", "xnb"]),
+    ("latch pMOS", ["xpa", "xpb"]),
+    ("pull-up sources", ["xpua/xsource", "xpub/xsource"]),
+] + [(f"trim bit {bit} chains", [rf"xfp{bit}/.*", rf"xfn{bit}/.*"]) for bit in range(5)]
+CENTROID_TOLERANCE = 0.01
 
 # Side A and side B nets, whose tracks and trunks are drawn as mirror images
 PAIRS = [("da", "db"), ("vinp", "vinn"), ("outa", "outb"), ("xa", "xb"), ("xfa", "xfb"), ("above", "below"), ("xpua/drain", "xpub/drain")]
@@ -157,9 +171,10 @@ class Finger:
 
 def fingers_of(devices, tokens):
     """Turn tokens into fingers. NAME:sd puts the source on the left, NAME:ds the drain, and a bare NAME
-    takes whichever side continues the diffusion. A dummy copies the size of its neighbour and is tied
-    to NET, or without one to the diffusion it shares. | ends a diffusion even where the next finger
-    could share it."""
+    takes whichever side continues the diffusion. Dummies come in pairs around a matched group: the
+    first copies the size of the finger after it and the second that of the finger before it. A dummy
+    is tied to NET, or without one to the diffusion it shares. | ends a diffusion even where the next
+    finger could share it."""
     result, count, alone, align = [], {}, False, ()
     for token in tokens:
         if token == "|":
@@ -188,18 +203,22 @@ def fingers_of(devices, tokens):
     for finger in result:
         if finger.device:
             finger.width = devices[finger.device].width / count[finger.device]
-    for index, finger in enumerate(result):
-        if not finger.device:
-            after = index + 1 < len(result) and result[index + 1].device and not result[index + 1].alone
-            model = result[index + 1] if after else result[index - 1]
-            finger.model, finger.width, finger.length = model.model, model.width, model.length
-            if not finger.left:
-                net = model.left if after else model.right
-                finger.left = finger.gate = finger.right = net
+    dummies = [index for index, finger in enumerate(result) if not finger.device]
+    if len(dummies) % 2:
+        raise SystemExit("slice: a row of the plan has an unpaired dummy")
+    for number_, index in enumerate(dummies):
+        finger, after = result[index], number_ % 2 == 0
+        model = result[index + 1] if after else result[index - 1]
+        if not model.device:
+            raise SystemExit("slice: a dummy of the plan has no finger beside it to copy")
+        finger.model, finger.width, finger.length = model.model, model.width, model.length
+        if not finger.left:
+            net = model.left if after else model.right
+            finger.left = finger.gate = finger.right = net
     return result
 
 
-def chain(devices, top, reverse=False):
+def chain(devices, top):
     """Fingers of one trim chain in series order from its top net down to vss, drain first."""
     names, net = [], top
     members = [device for device in devices.values() if device.name.startswith(f"x{top}/")]
@@ -211,8 +230,28 @@ def chain(devices, top, reverse=False):
         net = step.source
     if len(names) != len(members):
         raise SystemExit(f"slice: the chain {top} is not one series string")
-    tokens = [name + ":ds" for name in names]
-    return [name[:-3] + ":sd" for name in reversed(tokens)] if reverse else tokens
+    return [name + ":ds" for name in names]
+
+
+def crossed(devices, bits):
+    """Lower and upper row tokens of trim bits nested about one centre, the first bit outermost. Each
+    chain is cut in half, the p chain's halves taking the lower left and upper right, and a single finger
+    sits in the middle with its n finger above its p finger."""
+    lower, upper = [], []
+    for bit in reversed(bits):
+        positive, negative = chain(devices, f"fp{bit}"), chain(devices, f"fn{bit}")
+        if len(positive) == 1:
+            lower, upper = ["|"] + rising(positive) + lower, ["|"] + negative + upper
+            continue
+        half = len(positive) // 2
+        lower = ["|"] + rising(positive[half:]) + lower + ["|"] + negative[half:]
+        upper = ["|"] + rising(negative[:half]) + upper + ["|"] + positive[:half]
+    return lower, upper
+
+
+def rising(tokens):
+    """The same fingers from the bottom up, source first."""
+    return [token[:-3] + ":sd" for token in reversed(tokens)]
 
 
 def rows(devices):
@@ -223,19 +262,18 @@ def rows(devices):
             "Ai Ar Bi Br Ar Ai Bi Br Ai Ar Br Bi Ar Ai".split()]
     plan += [plan[1][::-1], plan[0][::-1]]
 
-    # Each bit's two chains are mirror images about their top contacts, and the 32-finger pair turns at the row ends
-    down = lambda top: chain(devices, top)  # noqa: E731
-    up = lambda top: chain(devices, top, reverse=True)  # noqa: E731
-    chains = [
-        down("fp0")[16:] + up("fn0")[:16],
-        up("fp0")[16:] + down("fn0")[:16],
-        up("fp1") + down("fn1"),
-        up("fp4") + down("fn4") + up("fp2") + down("fn2") + up("fp5") + down("fn5") + up("fp3") + down("fn3"),
-    ]
+    # Cross the two chains of each trim bit over a pair of rows, so that the p and n chains share one centroid
+    chains = []
+    for groups in TRIM_ROWS:
+        lower, upper = ["|", "dummy:vss"], ["|", "dummy:vss"]
+        for bits in groups:
+            inner = crossed(devices, bits)
+            lower, upper = lower + inner[0], upper + inner[1]
+        chains += [lower + ["|", "dummy:vss"], upper + ["|", "dummy:vss"]]
 
-    # Switch strips over their chains' tops, each with one da and one db diffusion, sides alternating by bit
+    # Switch strips over their chains' tops in the same order, each with one da and one db diffusion, sides alternating by bit
     switches = []
-    for bit in (4, 2, 0, 1, 5, 3):
+    for bit in (2, 4, 0, 5, 1, 3):
         if bit % 2 == 0:
             strip = [f"xspb{bit}:sd", f"xsnb{bit}:ds", f"xsna{bit}:sd", f"xspa{bit}:ds"]
         else:
@@ -626,10 +664,18 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
 
     # Pack the bands and stack them for good
     track_spans = {key: pack(key, band, pins, trunk_x, width) for key, band in bands.items()}
+    print(f"slice: {len(trunk_x)} Metal3 trunks, {sum(band.count for band in bands.values())} Metal2 tracks")
+
+    # Pad the bank rows' bands to one size, so that the rows keep one pitch and the banks one centroid
+    for side in ("below", "above"):
+        keys = [(number_, side) for number_ in bank if (number_, side) in bands]
+        most = max(bands[key].count for key in keys)
+        for key in keys:
+            bands[key].count = most
     places, height = stack({key: band.count for key, band in bands.items()})
     for key, band in bands.items():
         band.bottom = places[key]
-    print(f"slice: {len(trunk_x)} Metal3 trunks, {sum(band.count for band in bands.values())} Metal2 tracks")
+    check_centroids(layout_rows, places)
     for number_, row in enumerate(layout_rows if verbose else []):
         used = [bands[(number_, side)].count if (number_, side) in bands else 0 for side in ("below", "above")]
         print(f"  row {number_:2d} {row['kind']:4s} at y = {places[number_]:5.2f}, tracks {used[0]:2d} below and {used[1]:2d} above")
@@ -718,6 +764,28 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
     print(f"slice: wrote {output.relative_to(ROOT) if output.is_relative_to(ROOT) else output}, "
           f"{box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
     return drawing
+
+
+def check_centroids(layout_rows, places):
+    """Stop unless the members of every matched group share one gate centroid."""
+    gates = {}
+    for number_, row in enumerate(layout_rows):
+        for island in row["islands"]:
+            for (left, right), finger in zip(island.gates, island.fingers):
+                gates.setdefault(finger.device, []).append((island.x + (left + right) / 2, places[number_] + island.height / 2))
+    worst = 0.0
+    for group, patterns in MATCHED:
+        centres = []
+        for pattern in patterns:
+            points = [point for name, found in gates.items() if re.fullmatch(pattern, name) for point in found]
+            if not points:
+                raise SystemExit(f"slice: the matched group {group} has no fingers on {pattern}")
+            centres.append((statistics.mean(x for x, _ in points), statistics.mean(y for _, y in points)))
+        spread = max(math.dist(first, second) for first in centres for second in centres)
+        if spread > CENTROID_TOLERANCE:
+            raise SystemExit(f"slice: the centroids of the {group} lie up to {spread:.3f} um apart")
+        worst = max(worst, spread)
+    print(f"slice: {len(MATCHED)} matched groups, centroids within {worst * 1000:.0f} nm")
 
 
 def place_row(row, pins, width):

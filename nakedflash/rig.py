@@ -113,11 +113,19 @@ def slices_block(slices, inputs):
         lines.append(f"cwtherm{n:02d} therm_{n:02d} vss 8f")
     absent = [n for n in range(make_top.SLICES) if n not in slices]
     if absent:
+        lines += parked_pullup()
         lines.append(f"vparked parked 0 {PARKED}")
     for n in absent:
-        lines += [f"xparked{n:02d}a parked pub vbp vdd slice_pullup", f"xparked{n:02d}b parked pub vbp vdd slice_pullup"]
+        lines += [f"xparked{n:02d}a parked pub vbp vdd parked_pullup", f"xparked{n:02d}b parked pub vbp vdd parked_pullup"]
     lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkreg clk_reg vss 15f"] + make_top.PHASE_WIRES
     return lines
+
+
+def parked_pullup():
+    """The slice's pull-up under a name of its own. An extracted slice is flat and holds no slice_pullup."""
+    text = (ngspice.ROOT / "cells" / "slice.spice").read_text()
+    block = re.search(r"^\.subckt slice_pullup\b.*?^\.ends\b[^\n]*", text, re.M | re.S)
+    return block[0].replace("slice_pullup", "parked_pullup").splitlines()
 
 
 def body_lines(slices, body):

@@ -284,19 +284,23 @@ class Bracket:
 
 def bracket_decisions(half_width, resolution, factor=2.0, widenings=4):
     """Most decisions that bracket_thresholds can take for one slice."""
-    widest = 2 * half_width * factor ** widenings
-    return 2 + widenings + bisection_steps([0.0], [widest], resolution)
+    most = 0
+    for widened in range(widenings + 1):
+        width = half_width if widened == 0 else half_width * factor ** (widened - 1) * (factor - 1)
+        most = max(most, 2 + widened + bisection_steps([0.0], [width], resolution))
+    return most
 
 
 def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, highest=None,
                        factor=2.0, widenings=4, saturated=None):
-    """Thresholds of all slices, each bisected from centre +- half_width, with one decide call a step.
+    """Thresholds of all slices, each bisected from its centre, with one decide call a step.
 
-    Each slice first decides at both ends of its bracket. An end that does not hold the flip
-    becomes the far end of the next bracket, and the near end moves out to centre -+ half_width
-    x factor^k, up to widenings times, after which SearchError is raised. A bracket is clipped
-    at lowest and highest. A slice that still does not flip there raises SearchError, unless a
-    list is given as saturated: its index is then added there and its result is that limit.
+    Each slice first decides at its centre, then at centre -+ half_width on the side the
+    threshold lies. An end that does not hold the flip becomes the near end of the next
+    bracket, and the far end moves out to centre -+ half_width x factor^k, up to widenings
+    times, after which SearchError is raised. A bracket is clipped at lowest and highest. A
+    slice that still does not flip there raises SearchError, unless a list is given as
+    saturated: its index is then added there and its result is that limit.
     """
     centres = [float(value) for value in centres]
     count = len(centres)
@@ -314,10 +318,11 @@ def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, hig
         raise ValueError(f"widening factor must exceed 1, got {factor!r}")
     widenings = _integer(widenings, 0, 64, "widenings")
 
-    low = [max(centre - half_width, bottom) for centre, bottom in zip(centres, lowest)]
-    high = [min(centre + half_width, top) for centre, top in zip(centres, highest)]
+    low = list(centres)
+    high = list(centres)
     low_held = [False] * count
     high_held = [False] * count
+    started = [False] * count
     reach = [half_width] * count
     widened = [0] * count
     result = [None] * count
@@ -340,11 +345,13 @@ def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, hig
         result[index] = limit
 
     while any(value is None for value in result):
-        # Check each end, then bisect
+        # Decide at the centre, then at the open end, then bisect
         levels = []
         for index in range(count):
             if result[index] is not None:
                 levels.append(result[index])
+            elif not started[index]:
+                levels.append(centres[index])
             elif not low_held[index]:
                 levels.append(low[index])
             elif not high_held[index]:
@@ -357,14 +364,28 @@ def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, hig
         for index, above in enumerate(decisions):
             if result[index] is not None:
                 continue
-            if not low_held[index]:
+            if not started[index]:
+                started[index] = True
+                if above:
+                    if centres[index] <= lowest[index]:
+                        saturate(index, lowest[index], "above at every level down to")
+                        continue
+                    high_held[index] = True
+                    low[index] = max(centres[index] - half_width, lowest[index])
+                else:
+                    if centres[index] >= highest[index]:
+                        saturate(index, highest[index], "below at every level up to")
+                        continue
+                    low_held[index] = True
+                    high[index] = min(centres[index] + half_width, highest[index])
+            elif not low_held[index]:
                 if not above:
                     low_held[index] = True
                 elif low[index] <= lowest[index]:
                     saturate(index, lowest[index], "above at every level down to")
                     continue
                 else:
-                    high[index], high_held[index] = low[index], True
+                    high[index] = low[index]
                     widen(index, -1)
             elif not high_held[index]:
                 if above:
@@ -373,7 +394,7 @@ def bracket_thresholds(decide, centres, half_width, resolution, lowest=None, hig
                     saturate(index, highest[index], "below at every level up to")
                     continue
                 else:
-                    low[index], low_held[index] = high[index], True
+                    low[index] = high[index]
                     widen(index, 1)
             elif above:
                 high[index] = levels[index]

@@ -357,3 +357,128 @@ def test_bisection_names_the_side_a_stuck_slice_lies_on():
         search.bisect_thresholds(lambda levels: [True], [-0.1], [0.1], 1e-3)
     with pytest.raises(search.SearchError, match="slice 0 below at every level"):
         search.bisect_thresholds(lambda levels: [False], [-0.1], [0.1], 1e-3)
+
+
+# DC sweeps and centred brackets
+
+def threshold_decider(thresholds):
+    def decide(levels):
+        return [level > threshold for level, threshold in zip(levels, thresholds, strict=True)]
+    return decide
+
+
+def test_sweep_threshold_inside():
+    levels = [-0.02, 0.0, 0.02, 0.04]
+    level, side = search.sweep_threshold(levels, [-0.3, -0.1, 0.1, 0.3])
+    assert side == 0
+    assert level == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("differences, level, side", [
+    ([0.1, 0.2, 0.3], -0.02, -1),
+    ([-0.3, -0.2, -0.1], 0.02, 1),
+])
+def test_sweep_threshold_outside(differences, level, side):
+    assert search.sweep_threshold([-0.02, 0.0, 0.02], differences) == (pytest.approx(level), side)
+
+
+@pytest.mark.parametrize("differences, message", [
+    ([-0.1, 0.1, -0.1, 0.1], "3 crossings"),
+    ([0.2, 0.1, -0.1], "swapped"),
+])
+def test_sweep_threshold_fails(differences, message):
+    levels = [0.01 * index for index in range(len(differences))]
+    with pytest.raises(SearchError, match=message):
+        search.sweep_threshold(levels, differences)
+
+
+def test_bracket_keeps_the_tightest_bounds():
+    bracket = search.Bracket(-0.01, 0.01)
+    assert not bracket.known
+    for level, above in [(0.004, True), (0.006, True), (-0.002, False), (-0.004, False), (0.001, True)]:
+        bracket.record(level, above)
+    assert bracket.known
+    assert (bracket.low, bracket.high) == (pytest.approx(-0.002), pytest.approx(0.001))
+    assert bracket.above(0.0, 0.04) == pytest.approx(0.041)
+    assert bracket.above(0.005, 0.04) == pytest.approx(0.045)
+    assert bracket.below(0.0, 0.04) == pytest.approx(-0.042)
+
+
+@pytest.mark.parametrize("offset_mv", [0.0, 0.45, -0.7, 1.9, -1.9, 2.5, -3.9, 7.0, -15.0])
+def test_bracket_finds_thresholds(offset_mv):
+    centres = [0.1, -0.2]
+    thresholds = [centre + offset_mv * MV for centre in centres]
+    counter = Counter(threshold_decider(thresholds))
+    found = search.bracket_thresholds(counter, centres, 2 * MV, 0.1 * MV)
+    assert counter.calls[0] == centres
+    for value, threshold in zip(found, thresholds):
+        assert abs(value - threshold) <= 0.05 * MV + 1e-12
+    assert len(counter.calls) <= search.bracket_decisions(2 * MV, 0.1 * MV)
+    print(f"{offset_mv:+.2f} mV from the centre: {len(counter.calls)} decisions")
+
+
+def test_bracket_decisions_inside_the_half_width():
+    counter = Counter(threshold_decider([0.3 * MV]))
+    search.bracket_thresholds(counter, [0.0], 2 * MV, 0.5 * MV)
+    # Centre, the upper end, then two halvings of 2 mV
+    assert [call[0] / MV for call in counter.calls] == pytest.approx([0.0, 2.0, 1.0, 0.5])
+
+
+def test_bracket_widens_away_from_the_centre():
+    counter = Counter(threshold_decider([-5 * MV]))
+    [found] = search.bracket_thresholds(counter, [0.0], 2 * MV, 0.5 * MV)
+    levels = [call[0] / MV for call in counter.calls]
+    assert levels[:4] == pytest.approx([0.0, -2.0, -4.0, -8.0])
+    assert found == pytest.approx(-5 * MV, abs=0.25 * MV)
+
+
+def test_bracket_decisions_bound_is_reached():
+    half_width, resolution = 2 * MV, 0.1 * MV
+    most = 0
+    for offset in range(-310, 311):
+        counter = Counter(threshold_decider([offset * 0.1 * MV + 0.013 * MV]))
+        search.bracket_thresholds(counter, [0.0], half_width, resolution)
+        most = max(most, len(counter.calls))
+    assert most == search.bracket_decisions(half_width, resolution)
+
+
+def test_bracket_gives_up_after_its_widenings():
+    with pytest.raises(SearchError, match="after 2 widenings"):
+        search.bracket_thresholds(threshold_decider([0.1]), [0.0], 2 * MV, 0.1 * MV, widenings=2)
+
+
+def test_bracket_saturates_at_its_limits():
+    saturated = []
+    found = search.bracket_thresholds(threshold_decider([-1.0, 0.0, 1.0]), [0.0] * 3, 2 * MV, 0.1 * MV,
+                                      lowest=[-0.01] * 3, highest=[0.01] * 3, widenings=10, saturated=saturated)
+    assert sorted(saturated) == [0, 2]
+    assert found[0] == -0.01
+    assert found[1] == pytest.approx(0.0, abs=0.05 * MV)
+    assert found[2] == 0.01
+    with pytest.raises(SearchError, match="above at every level down to"):
+        search.bracket_thresholds(threshold_decider([-1.0]), [0.0], 2 * MV, 0.1 * MV, lowest=[-0.01], widenings=10)
+
+
+def test_bracket_saturates_at_a_centre_on_its_limit():
+    saturated = []
+    found = search.bracket_thresholds(threshold_decider([0.5]), [0.2], 2 * MV, 0.1 * MV,
+                                      highest=[0.2], saturated=saturated)
+    assert saturated == [0]
+    assert found == [0.2]
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(centres=[], half_width=MV, resolution=MV),
+    dict(centres=[0.0], half_width=0.0, resolution=MV),
+    dict(centres=[0.0], half_width=MV, resolution=-MV),
+    dict(centres=[0.0], half_width=MV, resolution=MV, factor=1.0),
+    dict(centres=[0.5], half_width=MV, resolution=MV, highest=[0.2]),
+])
+def test_bracket_rejects_bad_arguments(arguments):
+    with pytest.raises(ValueError):
+        search.bracket_thresholds(lambda levels: [True] * len(levels), **arguments)
+
+
+def test_bracket_wrong_decision_count():
+    with pytest.raises(SearchError, match="expected 2 decisions"):
+        search.bracket_thresholds(lambda levels: [True], [0.0, 0.1], MV, 0.1 * MV)

@@ -29,11 +29,16 @@ def draw(out, schematic=SCHEMATIC):
 
 
 @pytest.fixture(scope="module")
-def slice_gds(tmp_path_factory):
+def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("slice") / "slice.gds"
     result = draw(out)
     assert result.returncode == 0
-    return out
+    return out, result.stdout
+
+
+@pytest.fixture(scope="module")
+def slice_gds(drawn):
+    return drawn[0]
 
 
 # Own rules on the drawn slice
@@ -54,6 +59,29 @@ def test_substrate_ties_near(slice_gds):
     print(figures)
     assert figures["LU.b"]["violations"] == 0
     assert figures["LU.b"]["worst_um"] < rules.LU_B_UM
+
+
+# Matching
+
+def test_matched_groups_share_centroids(drawn):
+    found = re.search(r"(\d+) matched groups, centroids within (\d+) nm", drawn[1])
+    assert found
+    assert int(found[1]) >= 9
+    assert int(found[2]) <= 10
+
+
+def test_dummies_copy_their_group():
+    from layout import slice as plan
+
+    devices, _, _ = plan.read_schematic(SCHEMATIC)
+    tokens = ["xen:sd", "|", "dummy:vss", "|", "xna:sd", "|", "xnb:sd", "|", "dummy:vss", "|", "xtie:sd"]
+    fingers = plan.fingers_of(devices, tokens)
+    dummies = [finger for finger in fingers if not finger.device]
+    print([(finger.width, finger.length) for finger in dummies])
+    assert len(dummies) == 2
+    for dummy in dummies:
+        assert (dummy.width, dummy.length) == (devices["xna"].width, devices["xna"].length)
+        assert dummy.gate == "vss"
 
 
 # The schematic's devices and the plan must agree
