@@ -203,3 +203,22 @@ def settling_time(times, values, fraction):
             start, stop = times[index], times[index + 1]
             return start + (edge - error) * (stop - start) / (following - error) - times[0]
     return 0.0
+
+
+def geometric_limit(samples):
+    """Limit of a settling sequence from its last three equally spaced samples (Aitken's delta-squared).
+
+    A sequence whose steps do not shrink by a steady ratio between 0 and 1 (already settled
+    within noise, or ringing) gives its last sample.
+    """
+    samples = _numbers(samples, "samples")
+    if len(samples) < 3:
+        raise MeasureError(f"need three samples, got {len(samples)}")
+    first, second, third = samples[-3:]
+    step, last_step = second - first, third - second
+    if step == 0.0:
+        return third
+    ratio = last_step / step
+    if not 0.0 < ratio < 1.0:
+        return third
+    return third + last_step * ratio / (1.0 - ratio)

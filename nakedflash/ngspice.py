@@ -12,10 +12,12 @@ STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice
 LEAF_CELLS = ["slice", "bias", "sr_latch", "clock_driver", "encoder"]
 OPTIONS = "method=gear reltol=1e-3"
 
+# KLU warns of a singular matrix at some gmin steps of an operating point that then converges, so only
+# an unwarned singular matrix fails a run; a point that never converges still ends in an error or an abort.
 FAILURES = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
     r"interrupted due to error|unable to open|undefined parameter|too (few|many) parameters|"
-    r"could not find|no such command|unknown subckt|singular matrix",
+    r"could not find|no such command|unknown subckt|(?<!warning: )singular matrix",
     re.IGNORECASE | re.MULTILINE,
 )
 MARKER = "@@nakedflash@@"

@@ -29,6 +29,9 @@ STEP = "200p"
 # Input change after a decision, once the detectors have fired; the input settles with 0.6 ns
 CHANGE_AFTER = 1.5e-9
 LATE_STEP = 0.25e-9
+# Cycles of the bias run; vbp settles with about 15 cycles a decade-e at ss_hot, and the last three samples extrapolate the rest
+BIAS_CYCLES = 40
+BIAS_SAMPLES = (30, 35, 40)
 
 
 @dataclass
@@ -98,11 +101,13 @@ def trim_settings(slices, codes, vdd):
             for n, code in zip(slices, codes) for bit, level in enumerate(search.two_complement_bits(code))}
 
 
-def slices_block(slices, inputs):
+def slices_block(slices, inputs, netlist=None):
     """Slices, latches, clock driver and bias for a subset of slice indices, each with its own input pair.
 
     The bias cell sees the pull-ups of all fifteen slices, so each absent slice leaves its
-    two pull-ups behind, switched like the others into a node held at the reset level.
+    two pull-ups behind, switched like the others into a node held at the reset level. The
+    clock driver sees every slice's load on its phases, so each absent slice also leaves the
+    devices gated by rst, rstb, hdr and hdrb, and the wiring of those nets in the slice netlist.
     """
     lines = [make_top.CLOCK, make_top.BIAS]
     for n in slices:
@@ -113,10 +118,11 @@ def slices_block(slices, inputs):
         lines.append(f"cwtherm{n:02d} therm_{n:02d} vss 8f")
     absent = [n for n in range(make_top.SLICES) if n not in slices]
     if absent:
-        lines += parked_pullup()
+        lines += parked_pullup() + parked_phases(netlist)
         lines.append(f"vparked parked 0 {PARKED}")
     for n in absent:
-        lines += [f"xparked{n:02d}a parked pub vbp vdd parked_pullup", f"xparked{n:02d}b parked pub vbp vdd parked_pullup"]
+        lines += [f"xparked{n:02d}a parked pub vbp vdd parked_pullup", f"xparked{n:02d}b parked pub vbp vdd parked_pullup",
+                  f"xphases{n:02d} rst rstb hdr hdrb parked vdd vss parked_phases"]
     lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkreg clk_reg vss 15f"] + make_top.PHASE_WIRES
     return lines
 
@@ -128,7 +134,54 @@ def parked_pullup():
     return block[0].replace("slice_pullup", "parked_pullup").splitlines()
 
 
-def body_lines(slices, body):
+PHASES = ("rst", "rstb", "hdr", "hdrb")
+
+
+def parked_phases(netlist=None):
+    """The slice's load on the reset and header phases as a subcircuit of its own, for absent slices.
+
+    Devices gated by a phase keep their size, with drain and source on the rail that one of them
+    reaches, or else on the parked node. The capacitors of an extracted slice that touch a phase net are kept with their other
+    end on vss, and the schematic has none.
+    """
+    text = (ngspice.ROOT / "cells" / "slice.spice").read_text()
+    block = re.search(r"^\.subckt slice\b.*?^\.ends\b", text, re.M | re.S)[0]
+    lines = [".subckt parked_phases " + " ".join(PHASES) + " parked vdd vss"]
+    for line in block.replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[2] not in PHASES:
+            continue
+        # A device with one end on a rail gets both ends there, so that no parked device conducts
+        rail = "vdd" if "pmos" in fields[5] else "vss"
+        ends = [net for net in (fields[1], fields[3]) if net in ("vdd", "vss")]
+        end = ends[0] if ends else "parked"
+        lines.append(" ".join([fields[0], end, fields[2], end, rail] + fields[5:]))
+    for line in _slice_capacitors(netlist):
+        lines.append(line)
+    lines.append(".ends parked_phases")
+    return lines
+
+
+def _slice_capacitors(netlist):
+    """Capacitors of the slice subcircuit in a netlist that touch a phase net, other end on vss."""
+    if netlist is None:
+        return []
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt slice\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"{netlist}: no slice subcircuit")
+    lines = []
+    for line in found[0].splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0] not in "cC" or not set(fields[1:3]) & set(PHASES):
+            continue
+        ends = [net if net in PHASES else "vss" for net in fields[1:3]]
+        if ends[0] != ends[1]:
+            lines.append(f"{fields[0]} {ends[0]} {ends[1]} {fields[3]}")
+    return lines
+
+
+def body_lines(slices, body, netlist=None):
     """Netlist lines of the slices under test, and the prefix of their instance names."""
     if body == "fixture":
         if list(slices) != list(range(make_top.SLICES)):
@@ -139,8 +192,38 @@ def body_lines(slices, body):
         return [f".include {ngspice.ROOT / 'benches' / 'fixture.spice'}",
                 f"xf {nodes} vrefp vrefn clk {trims} {therms} vdd vss fixture"], "xf."
     if body == "slices":
-        return slices_block(list(slices), lambda n: (f"vinp_{n:02d}", f"vinn_{n:02d}")), ""
+        return slices_block(list(slices), lambda n: (f"vinp_{n:02d}", f"vinn_{n:02d}"), netlist), ""
     raise ValueError(f"unknown rig body {body!r}")
+
+
+def clocked_bias(context, name="bias_start", extra_lines=(), period=PERIOD):
+    """The level of vbp at the end of the reset phase once the clock has run, for a bench's start.
+
+    vbp starts every transient at its DC level, where all thirty pull-ups conduct, and the
+    clocked level lies up to 36 mV away with a time constant near 60 ns (doc/failures/
+    clocked-bias-drift.md). The bias cell, the clock driver and the thirty pull-ups run alone,
+    and the level is extrapolated geometrically from three samples near the end.
+    """
+    lines = [f"* {name} at {context.corner}, clocked level of vbp", f".include {context.header}",
+             f".include {context.netlist}", SOLVER, *extra_lines]
+    lines += slices_block([], None, context.netlist) + supply_lines() + clock_lines(period)
+    stop = edge(BIAS_CYCLES, period)
+    lines += [".control", f"tran {STEP} {stop:.6e}"]
+    lines += [f"meas tran start_{cycle} find v(vbp) at={edge(cycle, period) - 50e-12:.9e}" for cycle in BIAS_SAMPLES]
+    lines += [".endc", ".end"]
+    log = ngspice.run_batch("\n".join(lines) + "\n", context.folder / name, name)
+    samples = []
+    for cycle in BIAS_SAMPLES:
+        found = re.search(rf"^start_{cycle}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            raise ngspice.SimulationError(f"{context.folder / name}: no value of vbp at cycle {cycle}")
+        samples.append(float(found.group(1)))
+    return measure.geometric_limit(samples)
+
+
+def bias_start_line(level, prefix=""):
+    """Initial condition that starts a bench's operating point at the clocked level of vbp."""
+    return f".ic v({prefix}vbp)={level:.6f}"
 
 
 class _Closing:
@@ -166,7 +249,7 @@ class Rig(_Closing):
     """
 
     def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
-                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None):
+                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None, bias_start=True):
         self.context = context
         self.period = period
         self.slices = list(slices)
@@ -178,8 +261,10 @@ class Rig(_Closing):
         self.unresolved = 0
         lines = [f"* {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}", SOLVER]
         lines += extra_lines
-        body_part, self.prefix = body_lines(self.slices, body)
+        body_part, self.prefix = body_lines(self.slices, body, context.netlist)
         lines += body_part
+        if bias_start:
+            lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), self.prefix))
         for n, level in zip(self.slices, self.levels):
             lines += [f"vip_{n:02d} ip_{n:02d} 0 {VCM + level / 2:.9g}", f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
                       f"vin_{n:02d} in_{n:02d} 0 {VCM - level / 2:.9g}", f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
@@ -288,7 +373,7 @@ def dc_thresholds(context, name, slices, code_sets, centres=None, body="fixture"
     temp = context.temp if temp is None else temp
     lines = [f"* {name} at {context.corner}, thresholds in reset", f".include {context.header}",
              f".include {context.netlist}", SOLVER, *extra_lines]
-    body_part, prefix = body_lines(slices, body)
+    body_part, prefix = body_lines(slices, body, context.netlist)
     lines += body_part
 
     # Sweep every input pair about its own centre from one source
@@ -344,7 +429,7 @@ def print_figure(name, value):
 class Macro(_Closing):
     """The whole quantizer in one paused transient, with its input held for each cycle."""
 
-    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=()):
+    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=(), bias_start=True):
         self.context = context
         self.period = period
         self.cycles = cycles
@@ -357,6 +442,8 @@ class Macro(_Closing):
         lines += list(extra_lines)
         lines.append(f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}")
         lines.append(f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash")
+        if bias_start:
+            lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), "xq."))
         lines += [f"vip ip 0 {VCM}", "rip ip vinp 200", f"vin in 0 {VCM}", "rin in vinn 200"]
         lines += supply_lines() + clock_lines(period) + trim_lines(slices, codes)
         lines += [f"cload{n:02d} therm_{n:02d} 0 10f" for n in slices]

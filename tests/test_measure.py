@@ -9,6 +9,7 @@ from nakedflash.measure import (
     average,
     crossing_time,
     delay,
+    geometric_limit,
     power_mw,
     settling_time,
     sigma,
@@ -349,3 +350,18 @@ def test_quadratic_crossing_at_the_ends_of_the_sweep():
 def test_quadratic_crossing_fails(axis, values):
     with pytest.raises(MeasureError):
         zero_crossing_quadratic(axis, values)
+
+
+def test_geometric_limit_of_a_settling_sequence():
+    samples = [0.437 + 0.02 * 0.7 ** k for k in range(3)]
+    assert geometric_limit(samples) == pytest.approx(0.437)
+
+
+def test_geometric_limit_keeps_a_settled_or_ringing_sequence():
+    assert geometric_limit([0.5, 0.5, 0.5]) == 0.5
+    assert geometric_limit([0.5, 0.6, 0.5]) == 0.5
+
+
+def test_geometric_limit_needs_three_samples():
+    with pytest.raises(MeasureError):
+        geometric_limit([0.5, 0.4])

@@ -1,0 +1,7 @@
+# The drawn slice couples the header phase unequally to the two outputs
+
+The extracted slice decided about 5 mV above its DC threshold in the 15-slice fixture at tt, and slice 7 alone on the slice rig decided 13 mV (tt) to 34 mV (ss_hot) below it, while the schematic slice decided within -5 to 0 mV of it at every corner tried. The memory bench runs showed the same offsets on slices 0, 7 and 14.
+
+The extracted netlist couples hdr to outb by 4.72 fF and to outa by 3.34 fF. It also couples top (the latch pMOS header node) by 2.02 against 1.34 fF and rst by 0.45 against 0.02 fF. hdr rises while the latch is still close to its trip point, so the difference kicks the outputs apart. Adding only the missing 1.38 fF between outa and hdr to the extracted netlist moved slice 7's threshold from about -20 mV to above +10 mV, so the threshold moves by roughly 20 mV per femtofarad of hdr imbalance. Balancing all five clock couplings of outa, outb, da and db together (rst, rstb, hdr, hdrb, top) brought the threshold back to within -5 to 0 mV, as on the schematic. These were scratch runs of slice 7 at tt on the slice rig with decisions at -40 to +20 mV.
+
+Moving the equalizer, the bank-drain tie and half of the header to the other side of their rows, so that the devices stand mirrored, did not help. The extracted rst coupling then grew to 2.57 against 0.18 fF and hdr stayed at 4.80 against 3.30 fF, because the router packs the phase nets' Metal2 tracks beside one output track or the other. A fix needs either mirrored tracks for the clock phases around the output pair (for example hdr and hdrb side by side between outa and outb, where their opposite edges cancel) or a latch that is less sensitive to the hdr edge. The slice layout is therefore still open, and the rows that run on the extracted slice carry this offset.
