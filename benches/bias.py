@@ -5,15 +5,15 @@
 # on the replica bank, and a pMOS diode turns its current into vbp. With no loop there is no
 # stability to show. What must be shown instead is that vbp has one operating point and
 # reaches it from any start, so the bench forces vbp over the whole supply and counts the
-# zeros of the current it takes, and starts the macro from a supply ramp and from vbp held
-# at either rail.
+# zeros of the current it takes, and starts the bias with the loads of all fifteen slices
+# from a supply ramp and from vbp held at either rail.
 
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nakedflash import measure, ngspice, rig, search  # noqa: E402
+from nakedflash import measure, ngspice, rig  # noqa: E402
 
 RAMP = 100e-9
 RUN = 1e-6
@@ -25,25 +25,23 @@ DATA = "waveforms.txt"
 
 
 def macro_deck(context, name, supply, initial=None):
-    """The whole macro with the clock held low, so every slice sits in reset with its pull-ups on."""
-    slices = range(search.SLICES)
-    trims = " ".join(f"trim_{n:02d}_{bit}" for n in slices for bit in range(rig.BITS))
-    therms = " ".join(f"therm_{n:02d}" for n in slices)
-    lines = [f"* bias {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}",
-             f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}",
-             f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash",
-             f"vsupply vdd 0 {supply}", "vground vss 0 0",
-             f"vrp refp_source 0 {rig.VREFP}", "rrp refp_source vrefp 100",
-             f"vrn refn_source 0 {rig.VREFN}", "rrn refn_source vrefn 100",
-             f"vip ip 0 {rig.VCM}", "rip ip vinp 200", f"vin in 0 {rig.VCM}", "rin in vinn 200",
-             "vclk clk_source 0 0", "rclk clk_source clk 100"]
-    lines += rig.trim_lines(slices, [0] * search.SLICES)
-    lines += [f"cload{n:02d} therm_{n:02d} 0 10f" for n in slices]
-    lines += [f"xbuf{bit} pin_{bit} code_{bit} vdd vss sg13g2_buf_1" for bit in range(4)]
+    """The bias cell and clock driver with every slice's pull-ups and phase load, clk held low.
+
+    The slices sit in reset with their pull-ups on, so only their pull-ups and phase gates load
+    the bias and the driver. Those stand in for them, draining into a node that follows the
+    supply at the outputs' reset level.
+    """
+    lines = [f"* bias {name} at {context.corner}", f".include {context.header}", f".include {context.netlist}"]
+    for line in rig.slices_block([], None, context.netlist):
+        lines.append(f"eparked parked 0 vdd 0 {rig.PARKED / 1.2:.4f}" if line.startswith("vparked ") else line)
+    lines += [f"vsupply vdd 0 {supply}", "vground vss 0 0",
+              f"vrp refp_source 0 {rig.VREFP}", "rrp refp_source vrefp 100",
+              f"vrn refn_source 0 {rig.VREFN}", "rrn refn_source vrefn 100",
+              "vclk clk_source 0 0", "rclk clk_source clk 100"]
     if initial is not None:
-        lines.append(f".ic v(xq.vbp)={initial}")
-    lines += [".control", "save v(xq.vbp) v(xq.xbias.replica) v(vdd)", f"tran 2n {RUN:.4e}",
-              f"wrdata {DATA} v(xq.vbp) v(xq.xbias.replica) v(vdd)", ".endc", ".end"]
+        lines.append(f".ic v(vbp)={initial}")
+    lines += [".control", "save v(vbp) v(xbias.replica) v(vdd)", f"tran 2n {RUN:.4e}",
+              f"wrdata {DATA} v(vbp) v(xbias.replica) v(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
