@@ -5,11 +5,11 @@
 * Inverted and short-delayed clock
 xclkb_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclkb_p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xshort_n clk_short clk_b vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the NOR and NAND second inputs
+xshort_n clk_short clk_b vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the second inputs of both equalizer gates
 xshort_p clk_short clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Long-delayed clock, which holds the reset current off for the first part of the reset
-xlong1_n long1 clk_b vss vss sg13_lv_nmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ four long stages, about 0.8 ns at tt
+xlong1_n long1 clk_b vss vss sg13_lv_nmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long stages, which hold the reset current off for the first part of the reset
 xlong1_p long1 clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.4u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xlong2_n long2 long1 vss vss sg13_lv_nmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xlong2_p long2 long1 vdd vdd sg13_lv_pmos w=0.6u l=0.4u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -48,7 +48,7 @@ xhdrb_p hdrb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12
 
 * Detector feet, inverse of hdrb
 xhdr_n hdr hdrb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xhdr_p hdr hdrb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 30 feet of 0.6 um and the line
+xhdr_p hdr hdrb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ the detector feet and restores and the bank-drain ties of fifteen slices, and the line
 
 * Register clock, inverse of clk
 xregister1_n register1 clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

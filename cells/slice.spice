@@ -163,7 +163,7 @@ xna outa outb da vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.6
 xnb outb outa db vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * Latch pMOS, on a header that joins after the release
-xpa outa outb top vdd sg13_lv_pmos w=10u l=0.2u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ raises the metastable level and so the latch current, 1.2 ns at ss_hot; its mismatch refers by about 1.6
+xpa outa outb top vdd sg13_lv_pmos w=10u l=0.2u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ raises the metastable level and so the latch current, 1.23 ns at ss_hot on the schematic; its mismatch refers by about 2.0 at tt
 xpb outb outa top vdd sg13_lv_pmos w=10u l=0.2u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xh top hdrb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=13.36u $ both pMOS at full current without limiting the regeneration
 

@@ -1,37 +1,48 @@
 # nakedflash
 
-nakedflash is a 4-bit differential flash quantizer hard macro for IHP SG13G2 at 1.2 V, converting at 200 MS/s. It is the multibit quantizer of a second-order continuous-time delta-sigma receive ADC for a wearable ultrasound patch. It has no resistor ladder and no switched capacitor. Each of its fifteen slices is a dynamic Lewis-Gray comparator whose threshold is set by banks of triode sg13_lv nMOS units, and a 6-bit trim bank in the same banks moves every threshold by steps of about 2 mV so that production trim can bring it within 10 mV of ideal.
+nakedflash is a 4-bit differential flash quantizer hard macro for IHP SG13G2 at 1.2 V, converting at 200 MS/s. It is the multibit quantizer of a second-order continuous-time delta-sigma receive ADC for a wearable ultrasound patch. It has no resistor ladder and no switched capacitor. Each of its fifteen slices is a Lewis-Gray comparator whose threshold is set by banks of triode sg13_lv nMOS units. The slice resets with its outputs equalized while a regulated current flows through its banks, and one bias cell sets that current for all fifteen slices from the references. A 6-bit trim bank in the same banks moves every threshold in 64 steps, so that production trim can bring it within 10 mV of ideal.
 
-This release is the first cut on transistors at the typical corner. Every block exists as transistors and the whole macro converts, but several rows of the specification are still open (see [Results](#results) and `signoff/pending`). The slice layout, the real-number model and the trim controller are not built yet.
+This release has the equalized slice, its bias cell and a five-phase clock driver on transistors. The slice is drawn by a klayout.db script, CI checks the drawing against its schematic, and every bench of the macro simulates the extracted slice. Several rows of the specification are still open (see [Results](#results) and `signoff/pending`). The real-number model, the trim controller and the datasheet are not built yet.
 
 ## Block diagram
 
 ```
- vinp vinn vrefp vrefn            trim_NN_b (15 x 6, static)
-   |    |    |     |                    |
-   v    v    v     v                    v
- +---------------------------------------------+       +----------+
- | slice 0 ... slice 14                        | above | sr_latch | therm_NN
- | triode banks, steered trim fingers, latch,  |------>|   x 15   |------+---> therm_00..14
- | reset, clamps and equalizer                 | below +----------+      |
- +---------------------------------------------+                         v
-        ^ clkr (reset)  clke (evaluate)                   +------------------------+
- clk -> clock_driver ----------------------- clk_reg ---->| encoder: bubble fix,    |--> code_0..3
-                                                          | Gray register, binary   |
-                                                          +------------------------+
+ vinp vinn  vrefp vrefn                 trim_NN_b (15 x 6, static)
+   |    |     |     |                         |
+   |    |     +--+--+                         v
+   |    |     |  |  +------+ vbp  +----------------------------+ above +----------+
+   |    |     |  +->| bias |----->| slice 0 ... slice 14       |------>| sr_latch |--+--> therm_00..14
+   +----+-----+------------------>| triode banks, trim chains, |       |   x 15   |  |
+                                  | latch, header, equalizer,  | below |          |  |
+                                  | pull-ups, detectors        |------>|          |  |
+                                  +----------------------------+       +----------+  v
+                                     ^    ^    ^    ^    ^          +-----------------------+
+                                    rst rstb  pub  hdr  hdrb        | encoder: bubble fix,  |
+            +--------------+         |    |    |    |    |          | Gray register, binary |--> code_0..3
+ clk ------>| clock_driver |---------+----+----+----+----+          +-----------------------+
+            |              |------------------------- clk_reg ---------------^
+            +--------------+
 ```
 
 ## Operation
 
-Side A of slice n has 14 input units on vinp, n reference units on vrefn and 14 - n on vrefp. Side B has 14 units on vinn and the opposite straps, so the two banks conduct equally at
+Each slice has two banks of identical 0.3/2.5 um triode units, from vss to its bank drains da (side A) and db (side B). Side A of slice n has 14 input units on vinp, n reference units on vrefn and 14 - n on vrefp. Side B has 14 units on vinn and the opposite straps, which scripts/make_top.py types into the top level. A unit in triode has a conductance linear in its gate voltage, so the two banks conduct equally at
 
     vinp - vinn = Vth(n) = ((2n - 14) / 14) (vrefp - vrefn)
 
-With vrefp = 0.925 V and vrefn = 0.575 V the thresholds run from -350 mV to +350 mV in 50 mV steps. While clk is low the outputs outa and outb are held at vdd, the latch nMOS are on with their drains pulled to the bank drains, and clamps hold both bank drains at vss. When clk rises the outputs discharge through the latch nMOS and the banks. The side whose bank conducts more discharges faster and wins, and the cross-coupled latch completes the decision. Two identical inverters drive an SR latch that holds the result for the whole cycle as therm_NN.
+With vrefp = 0.925 V and vrefn = 0.575 V the thresholds run from -350 mV to +350 mV in 50 mV steps.
 
-Each side also carries six binary-weighted trim fingers gated by vrefp and six gated by vrefn. A pair of drain switches steers every finger copy to side A or side B from the code bit, so a code c from -32 to +31 moves the threshold by step x (c + 1/2). The code pins are two's complement, with bit 5 the sign.
+The clock driver makes five phases for the slices from clk (see `doc/clock_and_latch.md`). While clk is low the slice resets. The equalizer, an nMOS on rst and a pMOS on rstb, joins outa and outb. The latch pMOS pair sits on a header that is off in reset (hdrb high), so only the latch nMOS act, and their sources are the bank drains. In the later part of the low phase pub is low, and two pMOS current sources mirrored from vbp feed the reset current into outa and outb. It flows through the latch nMOS into the banks. The side whose bank conducts more draws more of it, and the difference flows through the equalizer. The threshold is the input at which that difference is zero. The bias cell sets this current from a replica of the bank, so the bank drop follows the units' overdrive rather than the supply. The latch mismatch's share of the threshold then moves less over supply and temperature than in a latch whose own stack sets the drop.
 
-The encoder corrects single bubbles by a majority of three neighbours, encodes the corrected word to Gray code, registers the four Gray bits on the rising edge of clk_reg (the inverse of clk, 2.5 ns after the rising edge at 200 MS/s) and converts them to binary at the pins. A late thermometer edge near mid-scale therefore moves only one registered bit.
+When clk rises, rst and hdrb fall in the same stage, so the equalizer's nMOS opens as the latch pMOS join through the header. One stage later rstb and pub rise, which opens the equalizer's pMOS and cuts the pull-ups. The difference current splits the outputs and the cross-coupled latch regenerates. The output on the side with the stronger bank falls and the other rises to vdd, and no static current flows until the pull-ups turn on again in the next reset.
+
+hdr rises with rstb. It turns on the bank-drain tie, a small nMOS between da and db, so that both trim banks see the same drain whatever the decision. It also enables the output stage. Each output drives a detector, a NAND of that output and hdr skewed to trip about 0.15 V above the latch's metastable level, followed by an inverter. above follows outb and below follows outa, so above rises when vinp - vinn is above Vth(n). In reset hdr is low, which turns the detector feet off and restores the detector nodes, so above and below are both low and each slice's SR latch holds therm_NN for the whole cycle.
+
+Each trim bit has two groups of fingers in every slice, one with its gates on vrefp and one on vrefn, and no finger gate is ever switched. Four drain switches send one group of the bit to side A and the other to side B, and the code bit decides which. Every group is built from one finger geometry (0.15/0.94 um). Bit 5 is a single finger and bits 4 down to 0 are chains of 2 to 32 fingers in series, so the bit weights are exact ratios of one device. The switch resistances are scaled with the groups for the same reason. For bits 0 to 4 a set bit sends the vrefn group to side A, and for bit 5 a set bit sends the vrefp group to side A. A code c from -32 to +31 then moves the threshold by step x (c + 1/2), and a positive code raises it. The trim pins are static and two's complement, with bit 5 the sign.
+
+The encoder corrects single bubbles by a majority of three neighbours, encodes the corrected word to Gray code, registers the four Gray bits on the rising edge of clk_reg and converts them to binary at the pins. clk_reg is the inverse of clk, so the capture follows the falling edge of clk, 2.5 ns after the rising edge at 200 MS/s. A late thermometer edge near mid-scale therefore moves only one registered bit.
+
+`doc/slice.md` describes the slice, its sizes, the bias cell and the layout in detail.
 
 ## Ports
 
