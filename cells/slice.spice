@@ -172,8 +172,8 @@ xpua outa pub vbp vdd slice_pullup
 xpub outb pub vbp vdd slice_pullup
 
 * Equalizer
-xen outa rst outb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ with the pMOS about 2 kohm at mid-supply, twice the latch's negative conductance at ss
-xep outa rstb outb vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xen outa rst outb vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=1.52u ps=3.44u $ with the pMOS about 1 kohm at mid-supply; half this left the ss corners alternating (doc/failures/reset-memory-ss-hot.md)
+xep outa rstb outb vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 
 * Output stage, fires on the output that rises
 xdap xa outb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ trip about 0.15 V above the latch's metastable level

@@ -282,14 +282,14 @@ def rows(devices):
 
     # Latch nMOS A B B A twice on separate diffusions, the output stages mirrored around them
     latch_n = ["dummy:vss"] + [f"xn{side}:{way}" for side, way in zip("abbaabba", ["sd", "sd", "ds", "ds"] * 2)] + ["dummy:vss"]
-    latch = (["xian:ds", "xdaf:sd", "xdan:sd", "|", "xen:sd", "|", "xen:ds"] + sum((["|", token] for token in latch_n), [])
+    latch = (["xian:ds", "xdaf:sd", "xdan:sd", "|", "xen:sd", "xen:ds", "|", "xen:sd", "xen:ds"] + sum((["|", token] for token in latch_n), [])
              + ["|", "xtie:sd", "|", "xtie:ds", "|", "xdbn:ds", "xdbf:ds", "xibn:sd"])
 
     # Latch pMOS by pairs on the shared header, the output stages mirrored around them
     latch_p = ["dummy"] + [f"xp{side}:{way}" for side in "abba" for way in ("sd", "ds")] + ["dummy"]
     upper = (["xtp4:ds", "|", "xtp2:ds", "xtp0:sd", "|", "xiap:ds", "xdap:sd", "xdar:ds", "|", "xpua/xswitch:ds", "|",
               "xh:ds", "xh:sd", "xh:ds", "xh:sd", "xh:ds", "xh:sd", "|"] + latch_p
-             + ["|", "xep:sd", "|", "xep:ds", "|", "xpub/xswitch:sd", "|", "xdbr:sd", "xdbp:ds", "xibp:sd",
+             + ["|", "xep:sd", "xep:ds", "|", "xep:sd", "xep:ds", "|", "xpub/xswitch:sd", "|", "xdbr:sd", "xdbp:ds", "xibp:sd",
                 "|", "xtp1:ds", "xtp5:sd", "|", "xtp3:ds"])
 
     # Pull-up sources by pairs, A B B A three times
