@@ -87,10 +87,11 @@ def run_batch(deck, folder, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # Keep stderr apart, because its notes otherwise land in the middle of stdout's lines
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
-    (folder / f"{name}.log").write_text(done.stdout)
-    check(done.stdout, path)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, check=False)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    check(done.stdout + "\n" + done.stderr, path)
     if done.returncode:
         raise SimulationError(f"{path}: ngspice exited with {done.returncode}")
     return done.stdout

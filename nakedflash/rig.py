@@ -205,7 +205,8 @@ def clocked_bias(context, name="bias_start", extra_lines=(), period=PERIOD):
     and the level is extrapolated geometrically from three samples near the end.
     """
     lines = [f"* {name} at {context.corner}, clocked level of vbp", f".include {context.header}",
-             f".include {context.netlist}", SOLVER, *extra_lines]
+             f".include {context.netlist}", SOLVER]
+    lines += [line for line in extra_lines if not line.lower().startswith(".save")]
     lines += slices_block([], None, context.netlist) + supply_lines() + clock_lines(period)
     stop = edge(BIAS_CYCLES, period)
     lines += [".control", f"tran {STEP} {stop:.6e}"]

@@ -48,7 +48,7 @@ CROSSINGS = [
 # Shortest bench of each block, and the figures that go into the table
 BENCHES = {
     "delay": ["delay_ns"],
-    "codes": ["correct_centres", "wrong_cycles", "code_valid_ns"],
+    "codes": ["correct_centres", "wrong_cycles", "code_valid_ns", "power_mw", "ref_disturbance_mv"],
     "bias": ["startup_ns", "operating_points", "end_spread_pct"],
 }
 DIODES = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
@@ -172,7 +172,7 @@ def table(results):
         crossing = result.crossing
         figures = ", ".join(f"{name} {cell(result, name)}" for name in BENCHES[result.bench])
         if result.error:
-            missed = f"run failed: {result.error}"
+            missed = f"run failed after {result.seconds:.0f} s: {result.error}"
         else:
             missed = ", ".join(result.missed) or "none"
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.vdd:g} | {crossing.temp:g} | {crossing.passives} "
@@ -180,9 +180,20 @@ def table(results):
     return "\n".join(lines)
 
 
-def document(results, command, kind, date):
+def unmeasured(failed):
+    """A sentence on the runs that ended without printing their CPU time."""
+    if not failed:
+        return ""
+    seconds = sum(result.seconds for result in failed)
+    runs = "run" if len(failed) == 1 else "runs"
+    return (f" The {len(failed)} failed {runs} printed none. Their wall time, {seconds:.0f} s together, "
+            "bounds their CPU time, since each bench runs one simulation at a time.")
+
+
+def document(results, command, kind, date, commit):
     cases = "\n".join(f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.passives} | {c.case} |" for c in CROSSINGS)
     total = sum(result.figures.get("cpu_s", 0.0) for result in results)
+    failed = [result for result in results if "cpu_s" not in result.figures]
     return f"""# Corner crossings
 
 The four sign-off corners pair slow transistors with the low supply and fast transistors with the high supply. The
@@ -201,13 +212,13 @@ crossing's transistors, as the tester does, and then converts at the crossing's 
 ## Results
 
 The runs used the {kind} netlist that signoff wrote for the bias bench, with a model header of the same form as
-signoff's for each crossing. The runs took {total / 60:.1f} CPU minutes in all.
+signoff's for each crossing. The runs that printed cpu_s took {total / 60:.1f} CPU minutes in all.{unmeasured(failed)}
 
 {table(results)}
 
 ## Command
 
-The table was written on {date} by
+The table was written on {date}, at commit {commit}, by
 
     {command}
 
@@ -230,6 +241,8 @@ def main():
     netlist = OUT / "cells.spice"
     shutil.copyfile(find_netlist(), netlist)
     kind = netlist_kind(netlist.read_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                            stdout=subprocess.PIPE, check=True).stdout.strip()
     print(f"crossings: {kind} netlist from the {NETLIST_BENCH} bench", file=sys.stderr, flush=True)
 
     # Run every bench at every crossing, two at a time
@@ -251,7 +264,7 @@ def main():
     order = {(crossing.name, bench): index for index, (crossing, bench) in enumerate(jobs)}
     results.sort(key=lambda result: order[(result.crossing.name, result.bench)])
     command = "python3 scripts/crossings.py " + " ".join(shlex.quote(arg) for arg in sys.argv[1:])
-    arguments.doc.write_text(document(results, command.strip(), kind, datetime.date.today().isoformat()))
+    arguments.doc.write_text(document(results, command.strip(), kind, datetime.date.today().isoformat(), commit))
     print(f"crossings: wrote {arguments.doc}", file=sys.stderr, flush=True)
     print(table(results))
 
