@@ -2,8 +2,11 @@
 """Slice review runs"""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import os
 import re
+import statistics
 import sys
 import time
 from pathlib import Path
@@ -153,14 +156,18 @@ GROUPS = {
     "latch": r"x[np][ab]$|xh$", "banks": r"x[ir][ab]\d+$", "pull_ups": r"x(source|switch)$",
     "trim": r"xs[np][ab]\d$|xf$",
 }
+# Transient bracket about the ideal threshold, widened up to 100 mV each way
+SPLIT_HALF_WIDTH = 3.2e-3
+SPLIT_WIDENINGS = 6
+SPLIT_LIMIT = 0.1
 
 
-def group_split(context):
-    """Threshold of slice 7 in one mismatch sample, with mismatch on one device group at a time."""
-    if not context.seed:
-        raise SystemExit("slice review group_split: give a sample, for example NAKEDFLASH_SEED=1")
+def split_sample(context):
+    """Offset of slice 7 in one mismatch sample for each device group, as {group: (offset, saturated)}."""
     whole = context.netlist.read_text()
-    window = 0.1
+    centre = rig.ideal(7)
+    most = search.bracket_decisions(SPLIT_HALF_WIDTH, RESOLUTION, widenings=SPLIT_WIDENINGS)
+    found = {}
     for name, pattern in GROUPS.items():
         lines = []
         for line in whole.split("\n"):
@@ -172,14 +179,72 @@ def group_split(context):
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text("\n".join(lines))
         only = dataclasses.replace(context, netlist=netlist)
-        centre = rig.ideal(7)
-        steps = search.bisection_steps([centre - window], [centre + window], 2e-4)
-        with rig.Rig(only, f"group_{name}", [7], [0], [centre], body="slices", cycles=steps + 1) as fixture:
-            saturated = []
-            threshold = search.bisect_thresholds(fixture.decide_levels, [centre - window], [centre + window], 2e-4,
-                                                 saturated)[0]
-        rig.print_figure(f"offset_{name}_mv", (threshold - centre) * 1e3)
-        rig.print_figure(f"saturated_{name}", len(saturated))
+
+        # Bracket from the ideal threshold
+        saturated = []
+        with rig.Rig(only, f"group_{name}", [7], [0], [centre], body="slices", cycles=most + 1,
+                     change_after=rig.CHANGE_AFTER) as fixture:
+            threshold = search.bracket_thresholds(fixture.decide_levels, [centre], SPLIT_HALF_WIDTH, RESOLUTION,
+                                                  [centre - SPLIT_LIMIT], [centre + SPLIT_LIMIT],
+                                                  widenings=SPLIT_WIDENINGS, saturated=saturated)[0]
+            if fixture.unresolved:
+                raise ngspice.SimulationError(f"{fixture.session.folder}: {fixture.unresolved} decisions unresolved")
+        found[name] = (threshold - centre, bool(saturated))
+        rig.progress(f"slice review group_split: sample {context.seed}, {name} {found[name][0] * 1e3:+.2f} mV")
+    return found
+
+
+def sample_context(context, seed):
+    """The standalone context of another mismatch sample, in the folder that NAKEDFLASH_SEED would give it."""
+    folder = context.folder.parent / f"s{seed}"
+    passives = os.environ.get("NAKEDFLASH_PASSIVES") or None
+    header = ngspice.own_header(folder, context.process, context.temp, context.vdd, seed, passives)
+    return dataclasses.replace(context, folder=folder, header=header, seed=seed)
+
+
+def group_split(context, samples=None, jobs=1):
+    """Slice 7 with mismatch on one device group at a time, for one sample or for samples 1 to N."""
+    if not samples:
+        if not context.seed:
+            raise SystemExit("slice review group_split: give a sample (NAKEDFLASH_SEED=1) or --samples N")
+        for name, (offset, saturated) in split_sample(context).items():
+            rig.print_figure(f"offset_{name}_mv", offset * 1e3)
+            rig.print_figure(f"saturated_{name}", int(saturated))
+        return
+    if not context.own:
+        raise SystemExit("slice review group_split: --samples runs outside signoff only")
+
+    # Run the samples two or more at a time, keeping a failed sample as its error
+    def attempt(seed):
+        try:
+            return split_sample(sample_context(context, seed))
+        except (ngspice.SimulationError, search.SearchError) as error:
+            rig.progress(f"slice review group_split: sample {seed} failed: {error}")
+            return error
+    seeds = list(range(1, samples + 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(seeds, pool.map(attempt, seeds)))
+
+    for seed, result in results.items():
+        if isinstance(result, Exception):
+            print(f"sample {seed} failed: {result}", flush=True)
+            continue
+        for name, (offset, saturated) in result.items():
+            rig.print_figure(f"s{seed}_offset_{name}_mv", offset * 1e3)
+            if saturated:
+                print(f"sample {seed} {name}: threshold beyond {SPLIT_LIMIT * 1e3:.0f} mV", flush=True)
+
+    # Spread of each group over the samples that ran and turned inside the window
+    done = [result for result in results.values() if not isinstance(result, Exception)]
+    rig.print_figure("samples_run", len(done))
+    rig.print_figure("samples_failed", samples - len(done))
+    for name in GROUPS:
+        offsets = [result[name][0] for result in done if not result[name][1]]
+        rig.print_figure(f"saturated_{name}", len(done) - len(offsets))
+        if len(offsets) > 1:
+            rig.print_figure(f"mean_{name}_mv", statistics.mean(offsets) * 1e3)
+            rig.print_figure(f"sigma_{name}_mv", statistics.stdev(offsets) * 1e3)
+    return samples - len(done)
 
 
 RUNS = {"points": points, "latch_shift": latch_shift, "supply": supply, "group_split": group_split}
@@ -188,12 +253,22 @@ RUNS = {"points": points, "latch_shift": latch_shift, "supply": supply, "group_s
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", choices=sorted(RUNS))
-    name = parser.parse_args().run
+    parser.add_argument("--samples", type=int, help="group_split: mismatch samples 1 to N")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="group_split: samples run at a time")
+    arguments = parser.parse_args()
+    name = arguments.run
+    if arguments.samples and name != "group_split":
+        parser.error("--samples applies to group_split only")
     context = rig.Context.from_environment(f"slice_review_{name}")
     start = time.process_time()
     rig.progress(f"slice review {name}: {context.corner}" + (f" sample {context.seed}" if context.seed else ""))
-    RUNS[name](context)
+    if name == "group_split":
+        failed = group_split(context, arguments.samples, arguments.jobs)
+    else:
+        failed = RUNS[name](context)
     rig.print_figure("cpu_s", time.process_time() - start + rig.child_seconds())
+    if failed:
+        sys.exit(f"slice review {name}: {failed} samples failed")
 
 
 if __name__ == "__main__":
