@@ -58,26 +58,24 @@ The encoder corrects single bubbles by a majority of three neighbours, encodes t
 
 ## Results
 
-Every figure is from the schematic (no layout exists yet), with estimated wire loads. The run that made it is named in the last column: "sign-off" is `signoff run -j 8 signoff/nakedflash.toml`, run by `.ci/run` on a clean clone of commit 60d77da (44 minutes on 8 cores, SIGNOFF OPEN), and "sim" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the extracted slice. "CI" is `.ci/run` on a clean clone of commit e274b0d, and "check" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits (commit 1d17d59). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
 | Row | Limit | Result | Status | Run |
 |---|---|---|---|---|
-| codes_tt, correct code centres at 200 MS/s after trim, tt | 16 | 16 | met | sim codes, tt |
-| codes, the same at every corner | 16 | 16 at tt, ss_hot, ss_cold and ff_cold | met | sim codes, each corner |
-| power at 200 MS/s, tt | at most 3 mW | 1.55 mW | met | sim codes, tt |
-| trim_range_up, from code 0 | at least 45 mV | 53.2 mV (ff_cold) to 56.2 mV (tt) | met | sign-off |
-| trim_range_down, from code 0 | at least 45 mV | 59.3 mV (ss_hot) to 60.4 mV (tt) | met | sign-off |
-| trim_step_min | at least 1.5 mV | -1.12 mV (ff_cold), mean step 1.80 to 1.85 mV | open | sign-off |
-| trim_step_max | at most 3 mV | 4.88 mV (ff_cold) | open | sign-off |
-| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.53 ns (ss_hot), 0.96 ns at tt | open | sign-off |
-| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 209 to 308 mV, with 2 to 7 slices of each sample beyond the +-400 mV window | open | sign-off |
-| trimmed_error, 5 samples | at most 10 mV | beyond the 250 mV window in every sample | open | sign-off |
+| codes_tt, codes: correct code centres at 200 MS/s after trim | 16 | 16 at tt, ss_hot and ss_cold | met where run | CI (tt), check (ss_hot, ss_cold) |
+| power at 200 MS/s, tt | at most 3 mW | 3.21 mW | open | CI |
+| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 3.6 to 10.6 mV | met | CI |
+| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.08 ns (tt), 1.73 ns (ss_hot), 1.68 ns (ss_cold), 0.72 ns (ff_cold) | open | CI |
+| reset_memory | at most 2 mV | 1.3 mV (tt), 2.9 mV (ss_hot), 4.3 mV (ss_cold) | open | check |
+| trimmed_error, 5 samples | at most 10 mV | 12.5 to 17.1 mV in trial runs before the equalizer was widened | open | trial after_trim runs |
+| trim_range_up, trim_range_down, trim_step_min, trim_step_max | 45 mV, 1.5 to 3 mV | range 52 to 60 mV; single steps -2.4 to 6.3 mV at the ss corners before the equalizer was widened | steps open | signoff sim trim_range, commit 2df3d20 |
 | model_agreement, ctrl_* | | not built | open | |
-| codes_300 (stretch), ss_hot and ss_cold | 16 | 16 at ss_cold, 13 at ss_hot | stretch | sign-off |
 
-The codes rows hold at every corner, and the trim range covers the plan's offsets, but the slice's threshold is far from trimmable with mismatch. The latch nMOS run only about 0.05 V above threshold at the latch's trip point, so their mismatch refers to the input by a factor of 10 to 20 (`doc/failures/latch-offset-referral.md`). Redesigning the latch's operating point is the next step, and until then the offsets, trimmed_error, step and delay rows stay in `signoff/pending` with their reasons. The single steps scatter because the slice keeps a memory of 1.5 mV from one decision to the next (review run `python3 benches/review.py hysteresis`), while the mean step is close to the plan's 2.1 mV.
+The slice converts at every corner tried, and its untrimmed spread meets the limit. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which moves the transient threshold away from the DC one and makes it drift with supply and temperature (doc/failures/layout-clock-coupling.md). At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
 
-Other figures of the same runs: the code pins settle 3.08 ns after the clock edge at tt and 3.42 ns at ss_cold, against the plan's 3.0 ns; vrefp - vrefn moves by up to 1.20 mV at the decision instant at tt; the trim search gave codes from -2 to 0 at tt without mismatch. `doc/design_review.rst` records the review's cases with their runs, and `doc/failures/` the design failures met on the way.
+### CPU time
+
+Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build/signoff/nakedflash` tabulates a run. In the CI run the 20 offsets samples took 120 CPU minutes (304 to 383 s each), each codes run about 930 s, and each delay run 180 to 210 s; after_trim takes about 1000 to 1150 s a sample and memory 520 to 630 s a corner (check runs). The whole `.ci/run` is therefore several times the 120 CPU minutes it is meant to stay within, because the extracted 15-slice fixture costs about 25 s a clock cycle. `.ci/run` ends by printing its own CPU time.
 
 ## Setting up and running
 
@@ -88,7 +86,7 @@ Two commands do all the set-up on a fresh machine:
     make run     # simulates the macro at tt on a default input sequence, prints the code at every code centre and the power
     make test    # installs the Python test packages if needed and runs the tests that CI runs
 
-`make signoff` runs the whole sign-off on all cores (about 40 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run signoff/nakedflash.toml`, prints `signoff/pending` and runs `make test`.
+`make signoff` runs the whole sign-off on all cores (well over an hour on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
 
 A bench can be run on its own, outside sign-off, at any corner:
 
@@ -105,7 +103,8 @@ Inside sign-off the same programs read the corner, seed, model header and cell n
 | rtl/, tb/ | Encoder netlist of kit cells and its exhaustive proof |
 | benches/ | Python benches, the threshold fixture, review runs and plain decks |
 | nakedflash/ | ngspice runner, bench rigs, searches and measurements |
-| scripts/ | Generators of the top level, the fixture and the encoder netlist |
+| layout/ | The slice layout script, its own rule checks and the layout picture |
+| scripts/ | Generators of the top level, the fixture and the encoder netlist, the crossings run and the CPU table |
 | signoff/ | Locked limits, the sign-off configuration and the open items |
 | tests/ | pytest tests, test cases and the planted faults |
-| doc/ | Design review table, block notes and design failure notes |
+| doc/ | Slice, clock and encoder notes, the design review table, the crossings table and design failure notes |
