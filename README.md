@@ -58,7 +58,7 @@ The encoder corrects single bubbles by a majority of three neighbours, encodes t
 
 ## Results
 
-Every figure is from the extracted slice. "CI" is `.ci/run` on a clean clone of commit e274b0d, and "check" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits (commit 1d17d59). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the extracted slice. "CI" is the sign-off of `.ci/run` on a clean clone of commit e274b0d, of which only the named benches had finished when this table was written (the run as a whole had not ended), and "check" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits (commit 1d17d59). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
 | Row | Limit | Result | Status | Run |
 |---|---|---|---|---|
@@ -66,7 +66,8 @@ Every figure is from the extracted slice. "CI" is `.ci/run` on a clean clone of 
 | power at 200 MS/s, tt | at most 3 mW | 3.21 mW | open | CI |
 | offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 3.6 to 10.6 mV | met | CI |
 | delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.08 ns (tt), 1.73 ns (ss_hot), 1.68 ns (ss_cold), 0.72 ns (ff_cold) | open | CI |
-| reset_memory | at most 2 mV | 1.3 mV (tt), 2.9 mV (ss_hot), 4.3 mV (ss_cold) | open | check |
+| reset_memory | at most 2 mV | 1.3 mV (tt), 2.9 mV (ss_hot), 4.3 mV (ss_cold), 0.5 mV (ff_cold) | open | CI |
+| fixture_agreement (own row) | at most 1 mV | 6.45 mV at ss_hot | open | CI |
 | trimmed_error, 5 samples | at most 10 mV | 12.5 to 17.1 mV in trial runs before the equalizer was widened | open | trial after_trim runs |
 | trim_range_up, trim_range_down, trim_step_min, trim_step_max | 45 mV, 1.5 to 3 mV | range 52 to 60 mV; single steps -2.4 to 6.3 mV at the ss corners before the equalizer was widened | steps open | signoff sim trim_range, commit 2df3d20 |
 | model_agreement, ctrl_* | | not built | open | |
