@@ -29,7 +29,7 @@ STEP = "200p"
 # Input change after a decision, once the detectors have fired; the input settles with 0.6 ns
 CHANGE_AFTER = 1.5e-9
 LATE_STEP = 0.25e-9
-# Cycles of the bias run; vbp settles with about 15 cycles a decade-e at ss_hot, and the last three samples extrapolate the rest
+# Cycles of the bias run; vbp settles with a time constant of about 15 cycles at ss_hot, and the last three samples extrapolate the rest
 BIAS_CYCLES = 40
 BIAS_SAMPLES = (30, 35, 40)
 
@@ -127,11 +127,18 @@ def slices_block(slices, inputs, netlist=None):
     return lines
 
 
+def subcircuit(text, name, where):
+    """The lines of one subcircuit of a netlist, from .subckt to .ends."""
+    found = re.search(rf"^\.subckt {name}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not found:
+        raise ngspice.SimulationError(f"{where}: no {name} subcircuit")
+    return found[0]
+
+
 def parked_pullup():
     """The slice's pull-up under a name of its own. An extracted slice is flat and holds no slice_pullup."""
-    text = (ngspice.ROOT / "cells" / "slice.spice").read_text()
-    block = re.search(r"^\.subckt slice_pullup\b.*?^\.ends\b[^\n]*", text, re.M | re.S)
-    return block[0].replace("slice_pullup", "parked_pullup").splitlines()
+    schematic = ngspice.ROOT / "cells" / "slice.spice"
+    return subcircuit(schematic.read_text(), "slice_pullup", schematic).replace("slice_pullup", "parked_pullup").splitlines()
 
 
 PHASES = ("rst", "rstb", "hdr", "hdrb")
@@ -141,11 +148,11 @@ def parked_phases(netlist=None):
     """The slice's load on the reset and header phases as a subcircuit of its own, for absent slices.
 
     Devices gated by a phase keep their size, with drain and source on the rail that one of them
-    reaches, or else on the parked node. The capacitors of an extracted slice that touch a phase net are kept with their other
-    end on vss, and the schematic has none.
+    reaches, or else on the parked node. The capacitors of an extracted slice that touch a phase
+    net are kept with their other end on vss, and the schematic has none.
     """
-    text = (ngspice.ROOT / "cells" / "slice.spice").read_text()
-    block = re.search(r"^\.subckt slice\b.*?^\.ends\b", text, re.M | re.S)[0]
+    schematic = ngspice.ROOT / "cells" / "slice.spice"
+    block = subcircuit(schematic.read_text(), "slice", schematic)
     lines = [".subckt parked_phases " + " ".join(PHASES) + " parked vdd vss"]
     for line in block.replace("\n+", " ").splitlines():
         fields = line.split()
@@ -166,12 +173,8 @@ def _slice_capacitors(netlist):
     """Capacitors of the slice subcircuit in a netlist that touch a phase net, other end on vss."""
     if netlist is None:
         return []
-    text = Path(netlist).read_text()
-    found = re.search(r"^\.subckt slice\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise ngspice.SimulationError(f"{netlist}: no slice subcircuit")
     lines = []
-    for line in found[0].splitlines():
+    for line in subcircuit(Path(netlist).read_text(), "slice", netlist).splitlines():
         fields = line.split()
         if len(fields) < 4 or fields[0][0] not in "cC" or not set(fields[1:3]) & set(PHASES):
             continue
@@ -250,7 +253,7 @@ class Rig(_Closing):
     """
 
     def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
-                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None, bias_start=True):
+                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None):
         self.context = context
         self.period = period
         self.slices = list(slices)
@@ -264,8 +267,7 @@ class Rig(_Closing):
         lines += extra_lines
         body_part, self.prefix = body_lines(self.slices, body, context.netlist)
         lines += body_part
-        if bias_start:
-            lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), self.prefix))
+        lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), self.prefix))
         for n, level in zip(self.slices, self.levels):
             lines += [f"vip_{n:02d} ip_{n:02d} 0 {VCM + level / 2:.9g}", f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
                       f"vin_{n:02d} in_{n:02d} 0 {VCM - level / 2:.9g}", f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
@@ -430,7 +432,7 @@ def print_figure(name, value):
 class Macro(_Closing):
     """The whole quantizer in one paused transient, with its input held for each cycle."""
 
-    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=(), bias_start=True):
+    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=()):
         self.context = context
         self.period = period
         self.cycles = cycles
@@ -443,8 +445,7 @@ class Macro(_Closing):
         lines += list(extra_lines)
         lines.append(f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}")
         lines.append(f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash")
-        if bias_start:
-            lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), "xq."))
+        lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), "xq."))
         lines += [f"vip ip 0 {VCM}", "rip ip vinp 200", f"vin in 0 {VCM}", "rin in vinn 200"]
         lines += supply_lines() + clock_lines(period) + trim_lines(slices, codes)
         lines += [f"cload{n:02d} therm_{n:02d} 0 10f" for n in slices]
