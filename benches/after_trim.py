@@ -12,9 +12,11 @@ from nakedflash import measure, rig, search  # noqa: E402
 POINTS = [(1.08, 0.0), (1.08, 70.0), (1.32, 0.0), (1.32, 70.0)]
 WINDOW = 0.25
 RESOLUTION = 5e-4
-# The transient threshold lay 4 mV under to 13 mV over the DC one at code 0 (signoff sim offsets at
-# tt, two samples, extracted slice). An 8 mV half width takes 6 decisions, or 7 with the one widening to 16 mV.
-HALF_WIDTH = 8e-3
+# The transient threshold lay 5 mV under to 29 mV over the DC one, with a median of 11 mV (offsets in
+# the CI run of commit e274b0d, 20 samples at tt, extracted slice), so each bracket starts at 10 +- 16 mV
+# about the DC threshold.
+EXPECTED_SHIFT = 10e-3
+HALF_WIDTH = 16e-3
 # Widen until the bracket can reach either window edge
 WIDENINGS = math.ceil(math.log2(2 * WINDOW / HALF_WIDTH))
 SEARCH_VDD = 1.2
@@ -37,7 +39,8 @@ def main():
     # Run the production search at 27 C and 1.2 V with the input at each ideal threshold
     rig.progress(f"after_trim: {context.corner} sample {context.seed}, search")
     with rig.Rig(context, "search", slices, [0] * len(slices), ideals, cycles=search.TRIM_BITS + 1,
-                 extra_lines=conditions(SEARCH_VDD, SEARCH_TEMP), change_after=rig.CHANGE_AFTER) as fixture:
+                 extra_lines=conditions(SEARCH_VDD, SEARCH_TEMP), change_after=rig.CHANGE_AFTER,
+                 vdd=SEARCH_VDD, temp=SEARCH_TEMP) as fixture:
         results = search.trim_search(fixture.decide_codes, slices)
         rig.check_temperature(fixture, SEARCH_TEMP)
         unresolved = fixture.unresolved
@@ -53,17 +56,12 @@ def main():
         name = f"v{vdd * 100:.0f}_t{temp:.0f}"
         lines = conditions(vdd, temp)
 
-        # Take the DC threshold first
-        rig.progress(f"after_trim: {vdd} V {temp:g} C, DC thresholds")
-        found = rig.dc_thresholds(context, f"dc_{name}", slices, [codes], extra_lines=lines, vdd=vdd, temp=temp)[0]
-        dc = [threshold for threshold, _ in found]
-        centres = [min(max(v, low), high) for v, low, high in zip(dc, lowest, highest)]
-
-        # Bisect in transient about it
-        rig.progress(f"after_trim: {vdd} V {temp:g} C, at most {most} decisions")
-        with rig.Rig(context, name, slices, codes, centres, cycles=most + 1, extra_lines=lines,
-                     saves=["v(xf.xs07.da)"], change_after=rig.CHANGE_AFTER) as fixture:
-            fixture.vdd = vdd
+        # Take the DC thresholds in the same session, then bisect in transient about them
+        rig.progress(f"after_trim: {vdd} V {temp:g} C, DC thresholds, then at most {most} decisions")
+        with rig.Rig(context, name, slices, codes, ideals, cycles=most + 1, extra_lines=lines,
+                     saves=["v(xf.xs07.da)"], change_after=rig.CHANGE_AFTER, vdd=vdd, temp=temp) as fixture:
+            dc = [threshold for threshold, _ in fixture.dc_thresholds([codes])[0]]
+            centres = [min(max(v + EXPECTED_SHIFT, low), high) for v, low, high in zip(dc, lowest, highest)]
             thresholds = search.bracket_thresholds(fixture.decide_levels, centres, HALF_WIDTH, RESOLUTION, lowest,
                                                    highest, widenings=WIDENINGS, saturated=saturated)
             rig.check_temperature(fixture, temp)

@@ -9,20 +9,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nakedflash import measure, rig, search  # noqa: E402
 
 SLICES = [0, 7, 14]
-RESOLUTION = 1e-4
-NARROW = 0.0128
-WIDE = 0.0512
+# A fifth of the 1 mV limit. Behind 3 kohm the fixture's input at the decision moves by about 0.3 mV
+# with the slice's last decision, so a finer step mostly resolves the search path, at one cycle a search.
+RESOLUTION = 2e-4
+# The fixture's transient threshold lay 5 mV under to 29 mV over its DC one, with a median of 11 mV
+# (offsets in the CI run of commit e274b0d, 20 samples at tt), so its brackets start at 10 +- 16 mV about it
+EXPECTED_SHIFT = 0.010
+FIXTURE_WIDTH = 0.016
+FIXTURE_WIDENINGS = 2
+# Sized for a design that meets the row; a larger difference costs one more decision a doubling
+MACRO_WIDTH = 0.0016
+MACRO_WIDENINGS = 5
 
 
-def bisect(decide, centres, saturated_note):
-    """Thresholds around the centres, first in a narrow window and then, if one stays on a side, a wide one."""
-    saturated = []
-    found = search.bisect_thresholds(decide, [c - NARROW for c in centres], [c + NARROW for c in centres],
-                                     RESOLUTION, saturated)
-    if saturated:
-        rig.progress(f"{saturated_note}: outside the {NARROW * 1e3:.1f} mV window, searching wide")
-        found = search.bisect_thresholds(decide, [c - WIDE for c in centres], [c + WIDE for c in centres], RESOLUTION)
-    return found
+def bracket(decide, centres, width, widenings, where):
+    try:
+        return search.bracket_thresholds(decide, centres, width, RESOLUTION, widenings=widenings)
+    except search.SearchError as error:
+        raise SystemExit(f"fixture_agreement: {where}: {error}") from None
 
 
 def probe_decision(session, prefix, n, vinp, vinn, edge, vdd):
@@ -41,14 +45,26 @@ def probe_decision(session, prefix, n, vinp, vinn, edge, vdd):
     return values
 
 
-def fixture_thresholds(context, ideals):
+def fixture_thresholds(context, ideals, bias_level):
     saves = ["v(xf.rst)", "v(vrefp)", "v(vrefn)"]
     saves += [f"v(xf.xs{n:02d}.{node})" for n in SLICES for node in ("outa", "outb")]
     saves += [f"v(vinp_{n:02d})" for n in SLICES] + [f"v(vinn_{n:02d})" for n in SLICES]
     slices = list(range(search.SLICES))
-    cycles = search.bisection_steps([-NARROW], [NARROW], RESOLUTION) + search.bisection_steps([-WIDE], [WIDE], RESOLUTION) + 1
-    with rig.Rig(context, "fixture", slices, [0] * len(slices), ideals, cycles=cycles, saves=saves) as fixture:
-        found = bisect(fixture.decide_levels, ideals, "fixture")
+    cycles = search.bracket_decisions(FIXTURE_WIDTH, RESOLUTION, widenings=FIXTURE_WIDENINGS) + 1
+    with rig.Rig(context, "fixture", slices, [0] * len(slices), ideals, cycles=cycles, saves=saves,
+                 bias_level=bias_level) as fixture:
+
+        def decide(levels):
+            decisions = fixture.decide_levels(levels)
+            rig.progress(f"fixture_agreement: fixture cycle {fixture.cycle}, " + ", ".join(
+                f"slice {n} {levels[n] * 1e3:.2f} mV {'above' if decisions[n] else 'below'}" for n in SLICES))
+            return decisions
+
+        # Bisect all fifteen slices side by side about their DC thresholds
+        dc = [threshold for threshold, _ in fixture.dc_thresholds([[0] * len(slices)])[0]]
+        found = bracket(decide, [level + EXPECTED_SHIFT for level in dc], FIXTURE_WIDTH, FIXTURE_WIDENINGS, "fixture")
+        rig.progress(f"fixture_agreement: fixture done after {fixture.cycle} cycles")
+
         last = fixture.edge(fixture.cycle - 1)
         probes = {}
         for n in SLICES:
@@ -58,14 +74,13 @@ def fixture_thresholds(context, ideals):
     return [found[n] for n in SLICES], probes
 
 
-def macro_thresholds(context, centres):
+def macro_thresholds(context, centres, bias_level):
     saves = ["v(xq.rst)"] + [f"v(xq.xs{n:02d}.{node})" for n in SLICES for node in ("outa", "outb")]
-    narrow = search.bisection_steps([-NARROW], [NARROW], RESOLUTION)
-    wide = search.bisection_steps([-WIDE], [WIDE], RESOLUTION)
+    cycles = len(SLICES) * (search.bracket_decisions(MACRO_WIDTH, RESOLUTION, widenings=MACRO_WIDENINGS) + 1) + 1
     found = []
     probes = {}
-    with rig.Macro(context, "macro", [0] * search.SLICES, len(SLICES) * (narrow + wide + 1),
-                   extra_lines=[".save " + " ".join(saves)]) as macro:
+    with rig.Macro(context, "macro", [0] * search.SLICES, cycles, extra_lines=[".save " + " ".join(saves)],
+                   bias_level=bias_level) as macro:
         for n, centre in zip(SLICES, centres):
             applied = {}
 
@@ -73,15 +88,21 @@ def macro_thresholds(context, centres):
                 applied["level"] = levels[0]
                 macro.set_level(levels[0])
                 macro.run_cycle(0.6 * macro.period)
-                return [macro.session.values([f"v(therm_{n:02d})"])[0] > context.vdd / 2]
+                above = macro.session.values([f"v(therm_{n:02d})"])[0] > context.vdd / 2
+                rig.progress(f"fixture_agreement: macro cycle {macro.cycle}, slice {n} {levels[0] * 1e3:.2f} mV "
+                             f"{'above' if above else 'below'}")
+                return [above]
 
-            # Let the input settle from the last slice's level for a whole cycle before the search
+            # Spend one cycle at the centre before the search and drop its decision. Two
+            # nanoseconds after the jump from the last slice's level, the input was still 12 mV short at tt.
+            rig.progress(f"fixture_agreement: macro slice {n} from {centre * 1e3:.2f} mV, settling")
             decide([centre])
-            rig.progress(f"fixture_agreement: macro slice {n} from {centre * 1e3:.2f} mV")
-            found.append(bisect(decide, [centre], f"fixture_agreement: macro slice {n}")[0])
+            found.append(bracket(decide, [centre], MACRO_WIDTH, MACRO_WIDENINGS, f"macro slice {n}")[0])
+
             last = macro.edge(macro.cycle - 1)
             probes[n] = probe_decision(macro.session, "xq.", n, "v(vinp)", "v(vinn)", last, context.vdd)
             probes[n]["level"] = applied["level"]
+        rig.progress(f"fixture_agreement: macro done after {macro.cycle} cycles")
         rig.check_temperature(macro, context.temp)
     return found, probes
 
@@ -92,9 +113,11 @@ def main():
     ideals = [rig.ideal(n) for n in range(search.SLICES)]
 
     rig.progress(f"fixture_agreement: {context.corner}, fixture with all slices side by side")
-    fixed, fixture_probes = fixture_thresholds(context, ideals)
+    # Find the clocked bias level once, since both circuits carry the same bias cell, clock driver and pull-ups
+    bias_level = rig.clocked_bias(context, "bias_start")
+    fixed, fixture_probes = fixture_thresholds(context, ideals, bias_level)
     rig.progress("fixture_agreement: fixture " + ", ".join(f"slice {n} {v * 1e3:.2f} mV" for n, v in zip(SLICES, fixed)))
-    whole, macro_probes = macro_thresholds(context, fixed)
+    whole, macro_probes = macro_thresholds(context, fixed, bias_level)
 
     differences = [b - a for a, b in zip(fixed, whole)]
     rig.print_figure("difference_mv", measure.worst_abs(differences) * 1e3)

@@ -66,29 +66,28 @@ def main():
     context = rig.Context.from_environment("memory")
     start = time.process_time()
 
-    # Take the DC thresholds at both end codes and code 0
-    rig.progress(f"memory: {context.corner}, slices {SLICES}, DC thresholds at codes {CODES}")
-    dc = {}
-    for code in CODES:
-        centres = [rig.ideal(n) + STEP * (code + 0.5) for n in SLICES]
-        row = rig.dc_thresholds(context, f"dc_{code_name(code)}", SLICES, [[code] * len(SLICES)], centres,
-                                body="slices", window=WINDOW, step=SWEEP_STEP)[0]
-        for n, (threshold, side) in zip(SLICES, row):
-            if side:
-                raise SystemExit(f"memory: slice {n} code {code:+d}, DC threshold beyond the sweep at "
-                                 f"{threshold * 1e3:.1f} mV")
-            dc[code, n] = threshold
-
     first = search.bracket_decisions(FIRST_WIDTH, RESOLUTION, widenings=WIDENINGS)
     near = search.bracket_decisions(NEAR_WIDTH, RESOLUTION, widenings=WIDENINGS)
     cycles = 2 * (first + (2 * len(CODES) - 1) * near) + 1
-    rig.progress(f"memory: at most {first} steps in the first search and {near} in the others, {cycles} cycles")
     probes = [f"v(vinp_{n:02d})" for n in SLICES] + [f"v(vinn_{n:02d})" for n in SLICES] + ["v(rst)"]
     thresholds = {}
     errors = {}
     steps = []
-    with rig.Rig(context, "memory", SLICES, [CODES[0]] * len(SLICES), [dc[CODES[0], n] for n in SLICES],
+    expected = {code: [rig.ideal(n) + STEP * (code + 0.5) for n in SLICES] for code in CODES}
+    with rig.Rig(context, "memory", SLICES, [CODES[0]] * len(SLICES), expected[CODES[0]],
                  body="slices", cycles=cycles, saves=probes, change_after=rig.CHANGE_AFTER) as fixture:
+        # Take the DC thresholds at both end codes and code 0 before the transient
+        rig.progress(f"memory: {context.corner}, slices {SLICES}, DC thresholds at codes {CODES}")
+        dc = {}
+        for code in CODES:
+            row = fixture.dc_thresholds([[code] * len(SLICES)], expected[code], window=WINDOW, step=SWEEP_STEP)[0]
+            for n, (threshold, side) in zip(SLICES, row):
+                if side:
+                    raise SystemExit(f"memory: slice {n} code {code:+d}, DC threshold beyond the sweep at "
+                                     f"{threshold * 1e3:.1f} mV")
+                dc[code, n] = threshold
+        rig.progress(f"memory: at most {first} steps in the first search and {near} in the others, {cycles} cycles")
+
         session = fixture.session
         label = ""
 

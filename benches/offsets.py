@@ -11,9 +11,11 @@ from nakedflash import rig, search  # noqa: E402
 
 WINDOW = 0.4
 RESOLUTION = 5e-4
-# The transient threshold lay 4 mV under to 13 mV over the DC one (signoff sim offsets at tt, two
-# samples, extracted slice). An 8 mV half width takes 6 decisions, or 7 with the one widening to 16 mV.
-HALF_WIDTH = 8e-3
+# The transient threshold lay 5 mV under to 29 mV over the DC one, with a median of 11 mV (CI run of
+# commit e274b0d, 20 samples at tt, extracted slice). A bracket of 10 +- 16 mV about the DC threshold
+# holds nearly all of them in 7 decisions, and one widening to 42 mV catches the rest.
+EXPECTED_SHIFT = 10e-3
+HALF_WIDTH = 16e-3
 # Widen until the bracket can reach either window edge
 WIDENINGS = math.ceil(math.log2(2 * WINDOW / HALF_WIDTH))
 
@@ -26,17 +28,14 @@ def main():
     lowest = [v - WINDOW for v in ideals]
     highest = [v + WINDOW for v in ideals]
 
-    # Find every DC threshold at code 0
-    rig.progress(f"offsets: {context.corner} sample {context.seed}, DC thresholds")
-    dc = [threshold for threshold, _ in rig.dc_thresholds(context, "dc", slices, [[0] * len(slices)])[0]]
-    centres = [min(max(v, low), high) for v, low, high in zip(dc, lowest, highest)]
-
-    # Bisect each in transient about its DC threshold
+    # Find every DC threshold at code 0 in the same session, then bisect each in transient about it
     most = search.bracket_decisions(HALF_WIDTH, RESOLUTION, widenings=WIDENINGS)
-    rig.progress(f"offsets: at most {most} decisions")
+    rig.progress(f"offsets: {context.corner} sample {context.seed}, DC thresholds, then at most {most} decisions")
     saturated = []
-    with rig.Rig(context, "offsets", slices, [0] * len(slices), centres, cycles=most + 1,
+    with rig.Rig(context, "offsets", slices, [0] * len(slices), ideals, cycles=most + 1,
                  change_after=rig.CHANGE_AFTER) as fixture:
+        dc = [threshold for threshold, _ in fixture.dc_thresholds([[0] * len(slices)])[0]]
+        centres = [min(max(v + EXPECTED_SHIFT, low), high) for v, low, high in zip(dc, lowest, highest)]
         thresholds = search.bracket_thresholds(fixture.decide_levels, centres, HALF_WIDTH, RESOLUTION, lowest,
                                                highest, widenings=WIDENINGS, saturated=saturated)
         decisions = fixture.cycle

@@ -104,10 +104,12 @@ def trim_settings(slices, codes, vdd):
 def slices_block(slices, inputs, netlist=None):
     """Slices, latches, clock driver and bias for a subset of slice indices, each with its own input pair.
 
-    The bias cell sees the pull-ups of all fifteen slices, so each absent slice leaves its
-    two pull-ups behind, switched like the others into a node held at the reset level. The
-    clock driver sees every slice's load on its phases, so each absent slice also leaves the
-    devices gated by rst, rstb, hdr and hdrb, and the wiring of those nets in the slice netlist.
+    The bias cell sees the pull-ups of all fifteen slices, so the absent slices leave their
+    pull-ups behind, switched like the others into a node held at the reset level. The clock
+    driver sees every slice's load on its phases, so the absent slices also leave the devices
+    gated by rst, rstb, hdr and hdrb, and the wiring of those nets in the slice netlist. The
+    absent slices share every node of these loads, so each load is one instance with its devices
+    and capacitors scaled by the number of copies it stands for.
     """
     lines = [make_top.CLOCK, make_top.BIAS]
     for n in slices:
@@ -118,13 +120,45 @@ def slices_block(slices, inputs, netlist=None):
         lines.append(f"cwtherm{n:02d} therm_{n:02d} vss 8f")
     absent = [n for n in range(make_top.SLICES) if n not in slices]
     if absent:
-        lines += parked_pullup() + parked_phases(netlist)
-        lines.append(f"vparked parked 0 {PARKED}")
-    for n in absent:
-        lines += [f"xparked{n:02d}a parked pub vbp vdd parked_pullup", f"xparked{n:02d}b parked pub vbp vdd parked_pullup",
-                  f"xphases{n:02d} rst rstb hdr hdrb parked vdd vss parked_phases"]
+        lines += parked_pullup(2 * len(absent)) + parked_phases(netlist, len(absent))
+        lines += [f"vparked parked 0 {PARKED}", "xparked parked pub vbp vdd parked_pullup",
+                  "xphases rst rstb hdr hdrb parked vdd vss parked_phases"]
     lines += ["cwrefp vrefp vss 90f", "cwrefn vrefn vss 90f", "cwclkreg clk_reg vss 15f"] + make_top.PHASE_WIRES
     return lines
+
+
+SCALED = ("w", "ad", "as", "pd", "ps")
+
+
+def scaled_device(line, copies):
+    """A kit MOS instance line standing for copies of itself in parallel, as more gate fingers.
+
+    Width, finger count and junction areas and perimeters grow by copies, so each finger keeps
+    its width and the device its per-finger behaviour. A kit device line given no ng has one finger.
+    """
+    fields = line.partition("$")[0].split()
+    out = []
+    fingers = False
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if equals and name.lower() in SCALED:
+            field = f"{name}={{{copies}*{_si(value)}}}"
+        elif equals and name.lower() == "ng":
+            field = f"ng={copies * int(value)}"
+            fingers = True
+        out.append(field)
+    if not fingers:
+        out.append(f"ng={copies}")
+    return " ".join(out)
+
+
+def _si(value):
+    """A SPICE number with a unit suffix as plain floating point text."""
+    found = re.fullmatch(r"([0-9.eE+-]+)(meg|[fpnumk]?)", value.strip().lower())
+    if not found:
+        raise ngspice.SimulationError(f"cannot read the device value {value!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}[found.group(2)]
+    return f"{float(found.group(1)) * scale:.9g}"
 
 
 def subcircuit(text, name, where):
@@ -135,21 +169,31 @@ def subcircuit(text, name, where):
     return found[0]
 
 
-def parked_pullup():
-    """The slice's pull-up under a name of its own. An extracted slice is flat and holds no slice_pullup."""
+def parked_pullup(copies=1):
+    """The slice's pull-up under a name of its own, standing for copies of it in parallel.
+
+    An extracted slice is flat and holds no slice_pullup, so the schematic's is taken.
+    """
     schematic = ngspice.ROOT / "cells" / "slice.spice"
-    return subcircuit(schematic.read_text(), "slice_pullup", schematic).replace("slice_pullup", "parked_pullup").splitlines()
+    block = subcircuit(schematic.read_text(), "slice_pullup", schematic).replace("slice_pullup", "parked_pullup")
+    lines = []
+    for line in block.replace("\n+", " ").splitlines():
+        if line[:1].lower() == "x":
+            line = scaled_device(line, copies)
+        lines.append(line)
+    return lines
 
 
 PHASES = ("rst", "rstb", "hdr", "hdrb")
 
 
-def parked_phases(netlist=None):
+def parked_phases(netlist=None, copies=1):
     """The slice's load on the reset and header phases as a subcircuit of its own, for absent slices.
 
     Devices gated by a phase keep their size, with drain and source on the rail that one of them
     reaches, or else on the parked node. The capacitors of an extracted slice that touch a phase
-    net are kept with their other end on vss, and the schematic has none.
+    net are kept with their other end on vss, and the schematic has none. The whole load stands
+    for copies of one slice's.
     """
     schematic = ngspice.ROOT / "cells" / "slice.spice"
     block = subcircuit(schematic.read_text(), "slice", schematic)
@@ -162,9 +206,10 @@ def parked_phases(netlist=None):
         rail = "vdd" if "pmos" in fields[5] else "vss"
         ends = [net for net in (fields[1], fields[3]) if net in ("vdd", "vss")]
         end = ends[0] if ends else "parked"
-        lines.append(" ".join([fields[0], end, fields[2], end, rail] + fields[5:]))
+        lines.append(scaled_device(" ".join([fields[0], end, fields[2], end, rail] + fields[5:]), copies))
     for line in _slice_capacitors(netlist):
-        lines.append(line)
+        name, first, second, value = line.split()
+        lines.append(f"{name} {first} {second} {{{copies}*{_si(value)}}}")
     lines.append(".ends parked_phases")
     return lines
 
@@ -253,13 +298,17 @@ class Rig(_Closing):
     """
 
     def __init__(self, context, name, slices, codes, levels, resistance=3000, body="fixture",
-                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None):
+                 cycles=40, extra_lines=(), saves=(), period=PERIOD, change_after=None, vdd=None, temp=None,
+                 bias_level=None):
         self.context = context
+        self.name = name
         self.period = period
         self.slices = list(slices)
         self.cycles = cycles
         self.cycle = 0
-        self.vdd = context.vdd
+        self.vdd = context.vdd if vdd is None else vdd
+        self.temp = context.temp if temp is None else temp
+        self.codes = list(codes)
         self.levels = list(levels)
         self.change_after = change_after
         self.unresolved = 0
@@ -267,21 +316,70 @@ class Rig(_Closing):
         lines += extra_lines
         body_part, self.prefix = body_lines(self.slices, body, context.netlist)
         lines += body_part
-        lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), self.prefix))
+        if bias_level is None:
+            bias_level = clocked_bias(context, f"{name}_bias", extra_lines, period)
+        lines.append(bias_start_line(bias_level, self.prefix))
+
+        # Inputs through the source resistance, with a common sweep source that stays at 0 in transient
+        lines.append("vsweep sweep 0 0")
         for n, level in zip(self.slices, self.levels):
-            lines += [f"vip_{n:02d} ip_{n:02d} 0 {VCM + level / 2:.9g}", f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
-                      f"vin_{n:02d} in_{n:02d} 0 {VCM - level / 2:.9g}", f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
+            lines += [f"vip_{n:02d} pc_{n:02d} 0 {VCM + level / 2:.9g}", f"ep_{n:02d} ip_{n:02d} pc_{n:02d} sweep 0 0.5",
+                      f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
+                      f"vin_{n:02d} nc_{n:02d} 0 {VCM - level / 2:.9g}", f"en_{n:02d} in_{n:02d} nc_{n:02d} sweep 0 -0.5",
+                      f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
         lines += supply_lines() + clock_lines(period) + trim_lines(self.slices, codes)
         saves = [f"v(therm_{n:02d})" for n in self.slices] + list(saves)
+        saves += self._outputs()
         if change_after is not None:
             saves += self._detectors()
-        lines.append(".save " + " ".join(saves))
+        lines.append(".save " + " ".join(dict.fromkeys(saves)))
         lines.append(".end")
         self.session = ngspice.Session("\n".join(lines) + "\n", context.folder / name, name)
         self.stop = self.edge(cycles) + period
 
     def edge(self, cycle):
         return edge(cycle, self.period)
+
+    def _outputs(self):
+        return [f"v({self.prefix}xs{n:02d}.{side})" for n in self.slices for side in ("outa", "outb")]
+
+    def dc_thresholds(self, code_sets, centres=None, window=0.2, step=0.02):
+        """Each slice's threshold in reset for each set of trim codes, swept before the transient starts.
+
+        The clock source sits at its low initial level in a DC sweep, so the slices are in reset with
+        the equalizer and the pull-ups on. Each input pair is swept over its centre +- window, and the
+        threshold is where v(outb) - v(outa) rises through zero. Returns one list of (threshold, side)
+        a code set, side being 0 inside the sweep and -1 or +1 for a threshold under or over it, given
+        as the sweep's end. The rig's own levels and codes are restored afterwards.
+        """
+        if self.session.started:
+            raise ngspice.SimulationError(f"{self.session.folder}: DC thresholds after the transient has started")
+        centres = [ideal(n) for n in self.slices] if centres is None else [float(value) for value in centres]
+        levels, codes = self.levels, self.codes
+        self.set_levels(centres)
+        self.session.send("unset wr_vecnames", "unset wr_singlescale")
+        found = []
+        for index, code_set in enumerate(code_sets):
+            self.set_codes(code_set)
+            text = self.session.send(f"dc vsweep {-window:.9g} {window:.9g} {step:.9g}",
+                                     *(f"let d{n:02d} = v({self.prefix}xs{n:02d}.outb) - v({self.prefix}xs{n:02d}.outa)"
+                                       for n in self.slices),
+                                     f"wrdata {self.name}_dc_{index}.txt " + " ".join(f"d{n:02d}" for n in self.slices))
+            temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+            if len(temperatures) != 1 or abs(temperatures[0] - self.temp) > 0.01:
+                raise ngspice.SimulationError(f"{self.session.folder}: DC sweep ran at {temperatures} C, not {self.temp} C")
+            sweep, differences = ngspice.read_wrdata(self.session.folder / f"{self.name}_dc_{index}.txt", len(self.slices))
+            row = []
+            for n, centre, difference in zip(self.slices, centres, differences):
+                try:
+                    level, side = search.sweep_threshold(sweep, difference)
+                except (search.SearchError, measure.MeasureError) as error:
+                    raise ngspice.SimulationError(f"{self.session.folder}: slice {n}, code set {index}: {error}") from None
+                row.append((centre + level, side))
+            found.append(row)
+        self.set_levels(levels)
+        self.set_codes(codes)
+        return found
 
     def _detectors(self):
         return [f"v({self.prefix}{side}_{n:02d})" for n in self.slices for side in ("above", "below")]
@@ -337,6 +435,7 @@ class Rig(_Closing):
         self.session.alter(settings)
 
     def set_codes(self, codes):
+        self.codes = list(codes)
         self.session.alter(trim_settings(self.slices, codes, self.vdd))
 
     def decide_levels(self, levels):
@@ -432,7 +531,7 @@ def print_figure(name, value):
 class Macro(_Closing):
     """The whole quantizer in one paused transient, with its input held for each cycle."""
 
-    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=()):
+    def __init__(self, context, name, codes, cycles, period=PERIOD, extra_lines=(), bias_level=None):
         self.context = context
         self.period = period
         self.cycles = cycles
@@ -445,7 +544,9 @@ class Macro(_Closing):
         lines += list(extra_lines)
         lines.append(f".include {ngspice.ROOT / 'cells' / 'nakedflash.spice'}")
         lines.append(f"xq vinp vinn vrefp vrefn clk {trims} {therms} code_0 code_1 code_2 code_3 vdd vss nakedflash")
-        lines.append(bias_start_line(clocked_bias(context, f"{name}_bias", extra_lines, period), "xq."))
+        if bias_level is None:
+            bias_level = clocked_bias(context, f"{name}_bias", extra_lines, period)
+        lines.append(bias_start_line(bias_level, "xq."))
         lines += [f"vip ip 0 {VCM}", "rip ip vinp 200", f"vin in 0 {VCM}", "rin in vinn 200"]
         lines += supply_lines() + clock_lines(period) + trim_lines(slices, codes)
         lines += [f"cload{n:02d} therm_{n:02d} 0 10f" for n in slices]

@@ -125,3 +125,42 @@ def test_value_at_a_time_follows_the_rc(tmp_path):
         assert session.at("v(a)", 0.5e-9) == pytest.approx(0.0, abs=1e-9)
         with pytest.raises(ngspice.SimulationError):
             session.at("v(b)", 8e-9)
+
+
+class StopsOnce(ngspice.Session):
+    """A session whose ngspice stops on Newton once per resume after 2 ns, as many times as asked."""
+
+    def __init__(self, *arguments, stops=1):
+        self.stops = stops
+        super().__init__(*arguments)
+
+    def _send(self, commands, may_fail=None):
+        text = super()._send(commands, may_fail)
+        if "resume" in commands and self.time >= 2e-9 and self.stops:
+            self.stops -= 1
+            raise ngspice.SimulationError("rc: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3e-09")
+        return text
+
+
+def test_session_replays_after_a_newton_stop(tmp_path):
+    with StopsOnce(RC, tmp_path, "rc", stops=1) as session:
+        for pause in (1e-9, 2e-9, 3e-9):
+            session.run_to(pause, 10e-9, step="10p")
+            session.alter({"v1": 1.0})
+        assert session.replays == 1
+        assert session.scale == pytest.approx(ngspice.STEP_SCALE)
+        assert session.time == pytest.approx(3e-9)
+        assert session.values(["v(b)"])[0] == pytest.approx(1 - math.exp(-2), abs=5e-3)
+
+
+def test_session_gives_up_after_its_replays(tmp_path):
+    with StopsOnce(RC, tmp_path, "rc", stops=ngspice.REPLAYS + 1) as session:
+        session.run_to(1e-9, 10e-9, step="10p")
+        session.run_to(2e-9, 10e-9, step="10p")
+        with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+            session.run_to(3e-9, 10e-9, step="10p")
+
+
+@pytest.mark.parametrize("text, value", [("200p", 200e-12), ("1n", 1e-9), ("2.5e-10", 2.5e-10)])
+def test_seconds_reads_si_suffixes(text, value):
+    assert ngspice.seconds(text) == pytest.approx(value)
