@@ -369,14 +369,7 @@ class Rig(_Closing):
             if len(temperatures) != 1 or abs(temperatures[0] - self.temp) > 0.01:
                 raise ngspice.SimulationError(f"{self.session.folder}: DC sweep ran at {temperatures} C, not {self.temp} C")
             sweep, differences = ngspice.read_wrdata(self.session.folder / f"{self.name}_dc_{index}.txt", len(self.slices))
-            row = []
-            for n, centre, difference in zip(self.slices, centres, differences):
-                try:
-                    level, side = search.sweep_threshold(sweep, difference)
-                except (search.SearchError, measure.MeasureError) as error:
-                    raise ngspice.SimulationError(f"{self.session.folder}: slice {n}, code set {index}: {error}") from None
-                row.append((centre + level, side))
-            found.append(row)
+            found.append(sweep_rows(self.session.folder, self.slices, centres, sweep, differences, index))
         self.set_levels(levels)
         self.set_codes(codes)
         return found
@@ -507,15 +500,20 @@ def dc_thresholds(context, name, slices, code_sets, centres=None, body="fixture"
     found = []
     for index in range(len(code_sets)):
         levels, differences = ngspice.read_wrdata(folder / f"{name}_{index}.txt", len(slices))
-        row = []
-        for n, centre, difference in zip(slices, centres, differences):
-            try:
-                level, side = search.sweep_threshold(levels, difference)
-            except (search.SearchError, measure.MeasureError) as error:
-                raise ngspice.SimulationError(f"{folder}: slice {n}, code set {index}: {error}") from None
-            row.append((centre + level, side))
-        found.append(row)
+        found.append(sweep_rows(folder, slices, centres, levels, differences, index))
     return found
+
+
+def sweep_rows(folder, slices, centres, levels, differences, index):
+    """Each slice's (threshold, side) from one DC sweep about its centre."""
+    row = []
+    for n, centre, difference in zip(slices, centres, differences):
+        try:
+            level, side = search.sweep_threshold(levels, difference)
+        except (search.SearchError, measure.MeasureError) as error:
+            raise ngspice.SimulationError(f"{folder}: slice {n}, code set {index}: {error}") from None
+        row.append((centre + level, side))
+    return row
 
 
 def child_seconds():

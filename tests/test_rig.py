@@ -34,3 +34,16 @@ def test_parked_loads_stand_for_every_absent_slice():
 def test_unreadable_device_value_fails(value):
     with pytest.raises(Exception, match="cannot read"):
         rig._si(value)
+
+
+def test_sweep_rows_add_each_centre():
+    levels = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    differences = [[value - 0.05 for value in levels], [value + 0.03 for value in levels]]
+    rows = rig.sweep_rows("here", [0, 7], [-0.3, 0.0], levels, differences, 1)
+    assert [side for _, side in rows] == [0, 0]
+    assert [value for value, _ in rows] == pytest.approx([-0.25, -0.03])
+
+
+def test_sweep_rows_name_the_slice_that_fails():
+    with pytest.raises(rig.ngspice.SimulationError, match="slice 7, code set 2"):
+        rig.sweep_rows("here", [7], [0.0], [-0.2, 0.0, 0.2], [[0.1, 0.0, -0.1]], 2)
