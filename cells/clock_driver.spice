@@ -56,4 +56,19 @@ xregister1_p register1 clk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p
 xregister2_n clk_reg register1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ four flip-flop clock pins and their wire
 xregister2_p clk_reg register1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* Estimated wiring inside the driver, about 1 fF for each 5 um of local Metal1 and Metal2
+cwclkb clk_b vss 2f $ to the short, long and register stages
+cwshort clk_short vss 2f $ to both NOR gates
+cwlong1 long1 vss 1f
+cwlong2 long2 vss 1f
+cwlong3 long3 vss 1f
+cwlongb long_b vss 1f
+cwlong clk_long vss 1.5f $ to the pull-up NOR
+cwreseth reset_h vss 1.5f $ to the rstb stage
+cwpullh pull_h vss 1.5f $ to the pub stage
+cwregister1 register1 vss 1f
+cwrststack rst_stack vss 0.5f
+cwresetstack reset_stack vss 0.5f
+cwpullstack pull_stack vss 0.5f
+
 .ends clock_driver

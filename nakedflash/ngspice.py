@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,74 +97,23 @@ def run_batch(deck, folder, name="run"):
     return done.stdout
 
 
-# A decision that resolves late, within about 0.1 mV of the threshold, can stop Newton at every
-# step size ('timestep too small'). The same sequence on other time points passes, so a session
-# that stops so is replayed from the start with a smaller step cap, at most this many times.
-REPLAYS = 2
-STEP_SCALE = 0.8
-STUCK = re.compile(r"timestep too small", re.IGNORECASE)
-
-
-def seconds(text):
-    """A time written with an SI suffix, as in 200p, in seconds."""
-    found = re.fullmatch(r"([0-9.eE+-]+)([pnuμm]?)", text.strip())
-    if not found:
-        raise ValueError(f"not a time: {text!r}")
-    return float(found.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "μ": 1e-6, "n": 1e-9, "p": 1e-12}[found.group(2)]
-
-
 class Session:
     """One transient that pauses at chosen times, so sources can change between decisions."""
 
     def __init__(self, deck, folder, name="session"):
         self.folder = folder
-        self.name = name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.sp").write_text(deck)
         self.log = open(folder / f"{name}.log", "w")
-        self.sent = []
-        self.replays = 0
-        self.scale = 1.0
-        self._start()
-
-    def _start(self):
         self.process = subprocess.Popen(
-            ["stdbuf", "-oL", "ngspice", "-p"], cwd=self.folder, env=environment(self.folder), text=True,
+            ["stdbuf", "-oL", "ngspice", "-p"], cwd=folder, env=environment(folder), text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.started = False
         self.temperature = None
         self.time = 0.0
-        self._send((f"source {self.name}.sp",))
-
-    def _replay(self, error):
-        """Start again with a smaller step cap and send every earlier command once more."""
-        while True:
-            if self.replays >= REPLAYS:
-                raise error
-            self.replays += 1
-            self.scale *= STEP_SCALE
-            print(f"{self.folder.name}: {error}; replaying the session with the step cap scaled by {self.scale:.3g}",
-                  file=sys.stderr, flush=True)
-            self.log.write(f"\n* replay {self.replays}: step cap scaled by {self.scale:.3g}\n")
-            self._end_process()
-            self._start()
-            try:
-                for commands, may_fail, pause in self.sent:
-                    if pause is None:
-                        self._send(commands, may_fail)
-                    else:
-                        self._run_to(*pause)
-                return
-            except SimulationError as again:
-                if not STUCK.search(str(again)):
-                    raise
-                error = again
+        self.send(f"source {name}.sp")
 
     def send(self, *commands, may_fail=None):
-        self.sent.append((commands, may_fail, None))
-        return self._send(commands, may_fail)
-
-    def _send(self, commands, may_fail=None):
         self.process.stdin.write("\n".join(commands) + f"\necho {MARKER}\n")
         self.process.stdin.flush()
         lines = []
@@ -186,19 +134,10 @@ class Session:
 
     def run_to(self, time, stop, step="50p"):
         """Simulate up to time, inside one transient that ends at stop."""
-        self.sent.append(((), None, (time, stop, step)))
-        try:
-            self._run_to(time, stop, step)
-        except SimulationError as error:
-            if not STUCK.search(str(error)):
-                raise
-            self._replay(error)
-
-    def _run_to(self, time, stop, step):
         if time <= self.time:
             raise SimulationError(f"{self.folder}: pause at {time} s is not after {self.time} s")
-        first = "resume" if self.started else f"tran {seconds(step) * self.scale:.6g} {stop:.6e}"
-        text = self._send((f"stop when time = {time:.9e}", first))
+        first = "resume" if self.started else f"tran {step} {stop:.6e}"
+        text = self.send(f"stop when time = {time:.9e}", first)
         self.started = True
         found = re.search(r"Doing analysis at TEMP = (\S+)", text)
         if found:
@@ -256,7 +195,7 @@ class Session:
         """Set the DC values of voltage sources, as {name: volts}."""
         self.send(*(f"alter {name} dc = {value:.9g}" for name, value in settings.items()))
 
-    def _end_process(self):
+    def close(self):
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -264,10 +203,7 @@ class Session:
             except BrokenPipeError:
                 pass
             self.process.stdout.read()
-        self.process.wait()
-
-    def close(self):
-        self._end_process()
+            self.process.wait()
         self.log.close()
 
     def __enter__(self):

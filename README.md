@@ -58,25 +58,35 @@ The encoder corrects single bubbles by a majority of three neighbours, encodes t
 
 ## Results
 
-Every figure is from the extracted slice. "CI" is the sign-off of `.ci/run` on a clean clone of commit e274b0d, of which only the named benches had finished when this table was written (the run as a whole had not ended), and "check" is `signoff sim signoff/nakedflash.toml BENCH --corner CORNER` on the same circuits (commit 1d17d59). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean clone of commit e9c3f5b, before the clock driver's inner nodes gained their estimated wire loads. That run failed on five runs that ngspice stopped, and the figures of those runs come from the session that was replayed after the stop. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
-| Row | Limit | Result | Status | Run |
-|---|---|---|---|---|
-| codes_tt, codes: correct code centres at 200 MS/s after trim | 16 | 16 at tt, ss_hot and ss_cold | met where run | CI (tt), check (ss_hot, ss_cold) |
-| power at 200 MS/s, tt | at most 3 mW | 3.21 mW | open | CI |
-| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 3.6 to 10.6 mV | met | CI |
-| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.08 ns (tt), 1.73 ns (ss_hot), 1.68 ns (ss_cold), 0.72 ns (ff_cold) | open | CI |
-| reset_memory | at most 2 mV | 1.3 mV (tt), 2.9 mV (ss_hot), 4.3 mV (ss_cold), 0.5 mV (ff_cold) | open | CI |
-| fixture_agreement (own row) | at most 1 mV | 6.45 mV at ss_hot | open | CI |
-| trimmed_error, 5 samples | at most 10 mV | 12.5 to 17.1 mV in trial runs before the equalizer was widened | open | trial after_trim runs |
-| trim_range_up, trim_range_down, trim_step_min, trim_step_max | 45 mV, 1.5 to 3 mV | range 52 to 60 mV; single steps -2.4 to 6.3 mV at the ss corners before the equalizer was widened | steps open | signoff sim trim_range, commit 2df3d20 |
-| model_agreement, ctrl_* | | not built | open | |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| codes_tt, codes: correct code centres at 200 MS/s after trim | 16 | 16 at every corner | met |
+| power at 200 MS/s, tt | at most 3 mW | 3.21 mW | open |
+| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 4.0 to 10.8 mV | met |
+| trim_range_up, trim_range_down | at least 45 mV | 61.0 to 70.4 mV up, 57.4 to 61.4 mV down | met |
+| trim_step_min, trim_step_max | 1.5 to 3 mV | single transient steps -9.1 to 7.4 mV (DC steps 0.3 to 2.0 mV) | open |
+| trimmed_error, 5 samples | at most 10 mV | 8.8 to 16.8 mV | open |
+| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.06 ns (tt), 1.70 ns (ss_hot), 1.66 ns (ss_cold), 0.72 ns (ff_cold) | open |
+| reset_memory | at most 2 mV | 1.1 mV (tt), 3.5 mV (ss_hot), 3.5 mV (ss_cold), 0.5 mV (ff_cold) | open |
+| codes_300 (stretch), ss_hot and ss_cold | 16 | 3 and 7 | printed |
+| trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, bit steps 1.88 to 2.08 mV | met |
+| fixture_agreement (own row) | at most 1 mV | FIXTURE_FIGURES | open |
+| bias_startup, bias_operating_points, bias_held_starts (own rows) | | BIAS_FIGURES | met |
+| model_agreement, ctrl_* | | not built | open |
 
-The slice converts at every corner tried, and its untrimmed spread meets the limit. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which moves the transient threshold away from the DC one and makes it drift with supply and temperature (doc/failures/layout-clock-coupling.md). At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
+The slice converts at every corner, its untrimmed spread meets the limit, and its trim range covers the spread. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which puts the transient threshold 5 to 29 mV above the DC one and makes that shift drift with supply and temperature (doc/failures/layout-clock-coupling.md), so the trimmed thresholds miss the 10 mV limit. The same shift changes by 4 to 9 mV with the low trim bits, so single trim steps in transient are far from the even 2 mV steps in DC. At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
+
+A decision that resolves late can stop ngspice with "timestep too small" at clk_b, the first inverter on clk, which voids the run. The CI run of commit e9c3f5b met five such stops (doc/failures/late-decision-newton-stop.md), and the clock driver has since gained estimated wire loads on its inner nodes.
 
 ### CPU time
 
-Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build/signoff/nakedflash` tabulates a run. In the CI run the 20 offsets samples took 120 CPU minutes (304 to 383 s each), each codes run about 930 s, and each delay run 180 to 210 s; after_trim takes about 1000 to 1150 s a sample and memory 520 to 630 s a corner (check runs). The whole `.ci/run` is therefore several times the 120 CPU minutes it is meant to stay within, because the extracted 15-slice fixture costs about 25 s a clock cycle. `.ci/run` ends by printing its own CPU time.
+Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build/signoff/nakedflash` tabulates a run. `.ci/run` ends by printing its own CPU time. The CI run took the times below.
+
+CPU_TABLE
+
+The whole `.ci/run` is therefore about CPU_RATIO times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
 
 ## Setting up and running
 
@@ -87,7 +97,7 @@ Two commands do all the set-up on a fresh machine:
     make run     # simulates the macro at tt on a default input sequence, prints the code at every code centre and the power
     make test    # installs the Python test packages if needed and runs the tests that CI runs
 
-`make signoff` runs the whole sign-off on all cores (well over an hour on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
+`make signoff` runs the whole sign-off on all cores (about 80 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
 
 A bench can be run on its own, outside sign-off, at any corner:
 
