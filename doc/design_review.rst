@@ -148,7 +148,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - A long trim finger's channel charge cannot settle in the reset, so the next threshold moves with the sign of the last decision.
      - blocker
      - Every trim group is a series chain of one 0.15/0.94 um finger, 32 long for bit 0 and one for bit 5. Units of 0.3/2.5 um (W/L 0.12) keep the bit-0 chain at 30 um.
-     - benches/memory.py (reset_memory row): slices 0, 7 and 14 with the whole trim bank at codes -32, 0 and +31, thresholds after a cycle 40 mV above and after one 40 mV below. The bench is being built, so no figure is given here.
+     - benches/memory.py (reset_memory row): slices 0, 7 and 14 with the whole trim bank at codes -32, 0 and +31, thresholds after a cycle 40 mV above and after one 40 mV below. The largest difference was 1.1 mV at tt, 3.5 mV at ss_hot and ss_cold and 0.5 mV at ff_cold, so the ss corners miss the 2 mV row [CI]. The trim_range bench found the transient-minus-DC shift of slice 7 changing by 4 to 9 mV from one code to the next, so single transient steps ran from -9.1 to 7.4 mV while the DC steps stayed within 0.3 to 2.0 mV [CI]. The case stands for the long chains of the low bits.
    * - 28
      - The power budget left out the regeneration charge of the outputs and bank drains.
      - major
@@ -158,7 +158,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - A memory bench with large aggressors measures the input's settling behind the fixture's 3 kohm rather than the slice's memory.
      - major
      - Aggressors 40 mV beyond the threshold, with vinp - vinn printed at each decision.
-     - benches/memory.py, as row 27, which prints the input at each decision. No figure is given here.
+     - benches/memory.py, as row 27, which prints vinp - vinn at each decision. The input's own share of the difference, read where the equalizer lets go, was 0.34 mV at tt, 0.80 mV at ss_hot, 2.48 mV at ss_cold and 0.10 mV at ff_cold [CI], so at ss_cold most of the 3.5 mV is the input settling behind the fixture's 3 kohm rather than the slice's memory. The case stands.
 
 Figures of the equalized slice
 ------------------------------
@@ -243,6 +243,7 @@ slice latch_shift   equalized              ``python3 benches/slice_review.py lat
 slice supply        equalized              ``python3 benches/slice_review.py supply``
 slice group_split   equalized              ``python3 benches/slice_review.py group_split --samples 20 -j 2``
 crossings           equalized, extracted   ``signoff sim signoff/nakedflash.toml bias --corner tt -j 1``, then ``python3 scripts/crossings.py -j 2``
+CI                  equalized, extracted   ``.ci/run`` on a clean clone of commit e9c3f5b
 ==================  =====================  ===========================================================================
 
 For the equalized slice, the offsets, after_trim, trim_range and power rows, the delay bench at the sign-off corners and the memory bench were not run for this table.

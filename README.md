@@ -72,8 +72,8 @@ Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean cl
 | reset_memory | at most 2 mV | 1.1 mV (tt), 3.5 mV (ss_hot), 3.5 mV (ss_cold), 0.5 mV (ff_cold) | open |
 | codes_300 (stretch), ss_hot and ss_cold | 16 | 3 and 7 | printed |
 | trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, bit steps 1.88 to 2.08 mV | met |
-| fixture_agreement (own row) | at most 1 mV | FIXTURE_FIGURES | open |
-| bias_startup, bias_operating_points, bias_held_starts (own rows) | | BIAS_FIGURES | met |
+| fixture_agreement (own row) | at most 1 mV | 4.3 mV (tt), 6.5 mV (ss_hot), 6.5 mV (ss_cold), 3.3 mV (ff_cold) | open |
+| bias_startup, bias_operating_points, bias_held_starts (own rows) | | start-up 198 to 335 ns, one operating point, held starts within 0.0002 % | met |
 | model_agreement, ctrl_* | | not built | open |
 
 The slice converts at every corner, its untrimmed spread meets the limit, and its trim range covers the spread. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which puts the transient threshold 5 to 29 mV above the DC one and makes that shift drift with supply and temperature (doc/failures/layout-clock-coupling.md), so the trimmed thresholds miss the 10 mV limit. The same shift changes by 4 to 9 mV with the low trim bits, so single trim steps in transient are far from the even 2 mV steps in DC. At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
@@ -82,11 +82,25 @@ A decision that resolves late can stop ngspice with "timestep too small" at clk_
 
 ### CPU time
 
-Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build/signoff/nakedflash` tabulates a run. `.ci/run` ends by printing its own CPU time. The CI run took the times below.
+Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build/signoff/nakedflash` tabulates a run. `.ci/run` ends by printing its own CPU time. The benches of the CI run took the times below (`python3 scripts/cpu_table.py` on its run folder).
 
-CPU_TABLE
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| after_trim | 5 | 1305 to 1854 | 124.1 |
+| offsets | 20 | 240 to 620 | 103.3 |
+| fixture_agreement | 4 | 856 to 1500 | 69.9 |
+| codes | 4 | 946 to 1128 | 69.5 |
+| trim_range | 4 | 538 to 1101 | 50.5 |
+| memory | 4 | 467 to 589 | 35.6 |
+| codes_300 | 2 | 933 to 970 | 31.7 |
+| delay | 4 | 126 to 169 | 9.8 |
+| trim_pins | 1 | 241 to 241 | 4.0 |
+| bias | 4 | 4 to 5 | 0.3 |
+| all benches | 52 | | 498.8 |
 
-The whole `.ci/run` is therefore about CPU_RATIO times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
+The longest run of each of after_trim, offsets, fixture_agreement and trim_range includes a replay after a stop (see above), and runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). The fault run, which repeats codes at tt on the planted bug, comes on top.
+
+The whole `.ci/run` is therefore more than four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
 
 ## Setting up and running
 
