@@ -58,27 +58,27 @@ The encoder corrects single bubbles by a majority of three neighbours, encodes t
 
 ## Results
 
-Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean clone of commit e9c3f5b, before the clock driver's inner nodes gained their estimated wire loads. That run failed on five runs that ngspice stopped, and the figures of those runs come from the session that was replayed after the stop. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean clone of commit 97ef93f, which ended in SIGNOFF OPEN with every miss listed in `signoff/pending`. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | codes_tt, codes: correct code centres at 200 MS/s after trim | 16 | 16 at every corner | met |
-| power at 200 MS/s, tt | at most 3 mW | 3.21 mW | open |
-| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | 4.0 to 10.8 mV | met |
-| trim_range_up, trim_range_down | at least 45 mV | 61.0 to 70.4 mV up, 57.4 to 61.4 mV down | met |
-| trim_step_min, trim_step_max | 1.5 to 3 mV | single transient steps -9.1 to 7.4 mV (DC steps 0.3 to 2.0 mV) | open |
-| trimmed_error, 5 samples | at most 10 mV | 8.8 to 16.8 mV | open |
-| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.06 ns (tt), 1.70 ns (ss_hot), 1.66 ns (ss_cold), 0.72 ns (ff_cold) | open |
-| reset_memory | at most 2 mV | 1.1 mV (tt), 3.5 mV (ss_hot), 3.5 mV (ss_cold), 0.5 mV (ff_cold) | open |
-| codes_300 (stretch), ss_hot and ss_cold | 16 | 3 and 7 | printed |
+| power at 200 MS/s, tt | at most 3 mW | 3.14 mW | open |
+| offset_sigma_00 to _14, 20 samples, tt | at most 12 mV | at most 10.8 mV | met |
+| trim_range_up, trim_range_down | at least 45 mV | 61.2 to 72.0 mV up, 57.0 to 62.4 mV down | met |
+| trim_step_min, trim_step_max | 1.5 to 3 mV | single transient steps -14.0 to 10.9 mV (DC steps 0.3 to 2.0 mV) | open |
+| trimmed_error, 5 samples | at most 10 mV | 10.5 to 16.8 mV | open |
+| delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.07 ns (tt), 1.83 ns (ss_hot), 1.83 ns (ss_cold), 0.71 ns (ff_cold) | open |
+| reset_memory | at most 2 mV | 1.9 mV (tt), 4.1 mV (ss_hot), 4.3 mV (ss_cold), 0.5 mV (ff_cold) | open |
+| codes_300 (stretch), ss_hot and ss_cold | 16 | 2 and 2 | printed |
 | trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, bit steps 1.88 to 2.08 mV | met |
-| fixture_agreement (own row) | at most 1 mV | 4.3 mV (tt), 6.5 mV (ss_hot), 6.5 mV (ss_cold), 3.3 mV (ff_cold) | open |
+| fixture_agreement (own row) | at most 1 mV | 5.3 mV (tt), 12.9 mV (ss_hot), 6.5 mV (ss_cold), 3.5 mV (ff_cold) | open |
 | bias_startup, bias_operating_points, bias_held_starts (own rows) | | start-up 198 to 335 ns, one operating point, held starts within 0.0002 % | met |
 | model_agreement, ctrl_* | | not built | open |
 
 The slice converts at every corner, its untrimmed spread meets the limit, and its trim range covers the spread. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which puts the transient threshold 5 to 29 mV above the DC one and makes that shift drift with supply and temperature (doc/failures/layout-clock-coupling.md), so the trimmed thresholds miss the 10 mV limit. The same shift changes by 4 to 9 mV with the low trim bits, so single trim steps in transient are far from the even 2 mV steps in DC. At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
 
-A decision that resolves late can stop ngspice with "timestep too small" at clk_b, the first inverter on clk, which voids the run. The CI run of commit e9c3f5b met five such stops (doc/failures/late-decision-newton-stop.md), and the clock driver has since gained estimated wire loads on its inner nodes.
+A decision that resolves late stopped ngspice with "timestep too small" at clk_b, the first inverter on clk, in five runs of the CI run of commit e9c3f5b. The clock driver has since gained estimated wire loads on its inner nodes, and the CI run of commit 97ef93f met no such stop (doc/failures/late-decision-newton-stop.md). The same loads moved delay at the ss corners from 1.70 to 1.83 ns.
 
 ### CPU time
 
@@ -86,21 +86,21 @@ Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| after_trim | 5 | 1305 to 1854 | 124.1 |
-| offsets | 20 | 240 to 620 | 103.3 |
-| fixture_agreement | 4 | 856 to 1500 | 69.9 |
-| codes | 4 | 946 to 1128 | 69.5 |
-| trim_range | 4 | 538 to 1101 | 50.5 |
-| memory | 4 | 467 to 589 | 35.6 |
-| codes_300 | 2 | 933 to 970 | 31.7 |
-| delay | 4 | 126 to 169 | 9.8 |
-| trim_pins | 1 | 241 to 241 | 4.0 |
-| bias | 4 | 4 to 5 | 0.3 |
-| all benches | 52 | | 498.8 |
+| after_trim | 5 | 1215 to 1454 | 110.3 |
+| offsets | 20 | 200 to 300 | 81.5 |
+| codes | 4 | 920 to 1080 | 66.8 |
+| fixture_agreement | 4 | 842 to 957 | 60.1 |
+| trim_range | 4 | 502 to 942 | 44.9 |
+| memory | 4 | 449 to 543 | 33.7 |
+| codes_300 | 2 | 945 to 978 | 32.0 |
+| delay | 4 | 141 to 162 | 10.4 |
+| trim_pins | 1 | 227 to 227 | 3.8 |
+| bias | 4 | 3 to 5 | 0.3 |
+| all benches | 52 | | 443.8 |
 
-The longest run of each of after_trim, offsets, fixture_agreement and trim_range includes a replay after a stop (see above), and runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). The fault run, which repeats codes at tt on the planted bug, comes on top.
+Runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). With the build, the fault run and the tests, `.ci/run` took 460 CPU minutes and 76 minutes on 8 cores.
 
-The whole `.ci/run` is therefore more than four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
+The whole `.ci/run` is therefore nearly four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
 
 ## Setting up and running
 
@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine:
     make run     # simulates the macro at tt on a default input sequence, prints the code at every code centre and the power
     make test    # installs the Python test packages if needed and runs the tests that CI runs
 
-`make signoff` runs the whole sign-off on all cores (about 80 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
+`make signoff` runs the whole sign-off on all cores (about 75 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
 
 A bench can be run on its own, outside sign-off, at any corner:
 

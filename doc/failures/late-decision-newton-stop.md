@@ -6,4 +6,4 @@ A replay of the ff_cold session from its log stops at the same time every run, w
 
 Every stop seen so far, 43 of them over the CI runs of commits e274b0d and e9c3f5b and the helper replays, names clk_b, the first inverter on clk. Two remedies were tried and dropped. A session that met a stop was replayed from its start with a smaller step cap (commit e9c3f5b), which carried five runs of the CI run through, but the sign-off voids every run in which ngspice printed an error, so the replay served nothing. At the failing point of fixture_agreement at ff_cold, the first replay met the same stop at the same time, because the steps there were already below the scaled cap. A replay of that session by hand passed the point with `option reltol=1e-4`, but that tolerance costs 2.2 times the CPU of a cycle (two cycles of the fixture at tt, 84.5 s against 38.7 s). `option itl4=40` and `option vntol=1e-5` met the same stop at the same time.
 
-clk_b carried no wiring capacitance, like every node inside the clock driver, which the schematic should carry in any case. The driver now has estimated wire loads on its inner nodes (0.5 to 2 fF). Whether that removes the stop is shown only by the next full CI run, since a stop needs a nearly metastable decision at a particular time point and the same session on a changed circuit no longer reaches the same state.
+clk_b carried no wiring capacitance, like every node inside the clock driver, which the schematic should carry in any case. The driver now has estimated wire loads on its inner nodes (0.5 to 2 fF), and the CI run of commit 97ef93f met no stop. A stop needs a nearly metastable decision at a particular time point, so one clean run shows the stop is rarer, not that it is gone.
