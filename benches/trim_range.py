@@ -37,11 +37,7 @@ def dc_thresholds(context, codes):
 
     # Sweep the input pair about the ideal threshold
     centre = rig.ideal(SLICE)
-    lines += ["vsweep sweep 0 0",
-              f"vpc_{n} pc_{n} 0 {rig.VCM + centre / 2:.9g}", f"ep_{n} ip_{n} pc_{n} sweep 0 0.5",
-              f"rip_{n} ip_{n} vinp_{n} 3000",
-              f"vnc_{n} nc_{n} 0 {rig.VCM - centre / 2:.9g}", f"en_{n} in_{n} nc_{n} sweep 0 -0.5",
-              f"rin_{n} in_{n} vinn_{n} 3000"]
+    lines += rig.swept_inputs([SLICE], [centre])
     lines += rig.supply_lines() + ["vclk clk_source 0 0", "rclk clk_source clk 100"]
 
     # Decode the trim pins from the swept six-bit word

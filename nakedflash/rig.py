@@ -101,6 +101,18 @@ def trim_settings(slices, codes, vdd):
             for n, code in zip(slices, codes) for bit, level in enumerate(search.two_complement_bits(code))}
 
 
+def swept_inputs(slices, levels, resistance=3000, names=("vpc", "vnc")):
+    """Each slice's input pair at its level through the source resistance, plus a common sweep source at 0."""
+    plus, minus = names
+    lines = ["vsweep sweep 0 0"]
+    for n, level in zip(slices, levels):
+        lines += [f"{plus}_{n:02d} pc_{n:02d} 0 {VCM + level / 2:.9g}", f"ep_{n:02d} ip_{n:02d} pc_{n:02d} sweep 0 0.5",
+                  f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
+                  f"{minus}_{n:02d} nc_{n:02d} 0 {VCM - level / 2:.9g}", f"en_{n:02d} in_{n:02d} nc_{n:02d} sweep 0 -0.5",
+                  f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
+    return lines
+
+
 def slices_block(slices, inputs, netlist=None):
     """Slices, latches, clock driver and bias for a subset of slice indices, each with its own input pair.
 
@@ -321,12 +333,7 @@ class Rig(_Closing):
         lines.append(bias_start_line(bias_level, self.prefix))
 
         # Inputs through the source resistance, with a common sweep source that stays at 0 in transient
-        lines.append("vsweep sweep 0 0")
-        for n, level in zip(self.slices, self.levels):
-            lines += [f"vip_{n:02d} pc_{n:02d} 0 {VCM + level / 2:.9g}", f"ep_{n:02d} ip_{n:02d} pc_{n:02d} sweep 0 0.5",
-                      f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} {resistance}",
-                      f"vin_{n:02d} nc_{n:02d} 0 {VCM - level / 2:.9g}", f"en_{n:02d} in_{n:02d} nc_{n:02d} sweep 0 -0.5",
-                      f"rin_{n:02d} in_{n:02d} vinn_{n:02d} {resistance}"]
+        lines += swept_inputs(self.slices, self.levels, resistance, ("vip", "vin"))
         lines += supply_lines() + clock_lines(period) + trim_lines(self.slices, codes)
         saves = [f"v(therm_{n:02d})" for n in self.slices] + list(saves)
         saves += self._outputs()
@@ -472,12 +479,7 @@ def dc_thresholds(context, name, slices, code_sets, centres=None, body="fixture"
     lines += body_part
 
     # Sweep every input pair about its own centre from one source
-    lines.append("vsweep sweep 0 0")
-    for n, centre in zip(slices, centres):
-        lines += [f"vpc_{n:02d} pc_{n:02d} 0 {VCM + centre / 2:.9g}", f"ep_{n:02d} ip_{n:02d} pc_{n:02d} sweep 0 0.5",
-                  f"rip_{n:02d} ip_{n:02d} vinp_{n:02d} 3000",
-                  f"vnc_{n:02d} nc_{n:02d} 0 {VCM - centre / 2:.9g}", f"en_{n:02d} in_{n:02d} nc_{n:02d} sweep 0 -0.5",
-                  f"rin_{n:02d} in_{n:02d} vinn_{n:02d} 3000"]
+    lines += swept_inputs(slices, centres)
     lines += supply_lines() + ["vclk clk_source 0 0", "rclk clk_source clk 100"] + trim_lines(slices, code_sets[0])
     lines.append(".save " + " ".join(f"v({prefix}xs{n:02d}.{side})" for n in slices for side in ("outa", "outb")))
 

@@ -125,4 +125,3 @@ def test_value_at_a_time_follows_the_rc(tmp_path):
         assert session.at("v(a)", 0.5e-9) == pytest.approx(0.0, abs=1e-9)
         with pytest.raises(ngspice.SimulationError):
             session.at("v(b)", 8e-9)
-
