@@ -4,14 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps build layout layout-picture run test signoff pending review clean
+.PHONY: all deps build layout layout-picture run test signoff pending review clean model-params
 
 all: build
 
 include mk/encoder.mk
 
 deps:
-	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	@$(PYTHON) -c "import pytest, numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy matplotlib
 
 build: layout
 	$(PYTHON) scripts/make_top.py
@@ -37,6 +37,11 @@ signoff: build
 
 pending:
 	@cat signoff/pending
+
+# Model parameters at tt without mismatch, on the slice extracted by a sign-off simulation of the bias bench
+model-params: build
+	$(SIGNOFF) sim signoff/nakedflash.toml bias --corner tt -j 1
+	$(PYTHON) scripts/model_params.py --netlist build/signoff/nakedflash.sim.bias/spec/bias/tt/cells.spice
 
 clean:
 	rm -rf build
