@@ -2,7 +2,7 @@
 
 nakedflash is a 4-bit differential flash quantizer hard macro for IHP SG13G2 at 1.2 V, converting at 200 MS/s. It is the multibit quantizer of a second-order continuous-time delta-sigma receive ADC for a wearable ultrasound patch. It has no resistor ladder and no switched capacitor. Each of its fifteen slices is a Lewis-Gray comparator whose threshold is set by banks of triode sg13_lv nMOS units. The slice resets with its outputs equalized while a regulated current flows through its banks, and one bias cell sets that current for all fifteen slices from the references. A 6-bit trim bank in the same banks moves every threshold in 64 steps, so that production trim can bring it within 10 mV of ideal.
 
-This release has the equalized slice, its bias cell and a five-phase clock driver on transistors. The slice is drawn by a klayout.db script, CI checks the drawing against its schematic, and every bench of the macro simulates the extracted slice. Several rows of the specification are still open (see [Results](#results) and `signoff/pending`). The real-number model, the trim controller and the datasheet are not built yet.
+This release has the equalized slice, its bias cell and a five-phase clock driver on transistors. The slice is drawn by a klayout.db script, CI checks the drawing against its schematic, and every bench of the macro simulates the extracted slice. A real-number SystemVerilog model, a trim controller with its OpenROAD flow, the tester's trim procedure in Python, a datasheet generator and a delta-sigma loop bench on the model complete the set. Several rows of the specification are still open (see [Results](#results) and `signoff/pending`).
 
 ## Block diagram
 
@@ -43,6 +43,14 @@ Each trim bit has two groups of fingers in every slice, one with its gates on vr
 The encoder corrects single bubbles by a majority of three neighbours, encodes the corrected word to Gray code, registers the four Gray bits on the rising edge of clk_reg and converts them to binary at the pins. clk_reg is the inverse of clk, so the capture follows the falling edge of clk, 2.5 ns after the rising edge at 200 MS/s. A late thermometer edge near mid-scale therefore moves only one registered bit.
 
 `doc/slice.md` describes the slice, its sizes, the bias cell and the layout in detail.
+
+## Model, trim controller and datasheet
+
+model/nakedflash.sv is a real-number model of the macro for Icarus Verilog. Slice n has the threshold vth0(n) + step(n) c, where c is its trim code, and decides after t0 + tau ln(v1 / |overdrive|). The encoder and its Gray register follow the transistors, so an input close to a threshold leaves the code off by at most one. The parameters come from a file, and `make model-params` writes model/params_tt.txt from the extracted slice at tt (`doc/model.md`). The model bench takes the same parameters from the transistors of each mismatch sample and compares the trimmed thresholds of the model and of the transistors.
+
+rtl/trim_ctrl.sv runs the production search on clk (`doc/trim_ctrl.md`). The tester holds the input at the ideal threshold of slice n and starts the controller with n. The controller searches the offset-binary code from bit 5 down, waits 8 cycles after each code change, keeps a bit on 4 or more of 7 decisions of therm_n, drives the pins with bit 5 inverted and flags a slice whose offset is beyond the trim range. Its self-checking testbench runs it around the model with seeded decision noise, an Icarus reset test checks that no output is unknown after reset, and flow/run.py takes it through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate. ngspice's transient is noise-free, so the benches on transistors take one decision a bit, and the majority of 7 is exercised on the model with noise.
+
+nakedflash/trim.py is the same search as the tester's sequence, slice by slice. scripts/datasheet.py writes doc/datasheet.md and its plots from a sign-off run folder. benches/loop.py wraps the model in a second-order continuous-time delta-sigma loop with excess-delay compensation and prints its SNDR in the 5 MHz band (`doc/loop.md`).
 
 ## Ports
 
@@ -113,6 +121,8 @@ Two commands do all the set-up on a fresh machine:
 
 `make signoff` runs the whole sign-off on all cores (about 75 minutes on 8 cores), and `make pending` prints the open items. CI runs `.ci/run`, which installs what it uses, rebuilds the generated netlists, runs `signoff run` on signoff/slice.toml and signoff/nakedflash.toml, prints `signoff/pending` and runs `make test`.
 
+Two targets write generated files that are committed beside their generators. `make model-params` writes the model's parameter file from the extracted slice at tt (about 10 CPU minutes), and `python3 scripts/datasheet.py build/signoff/nakedflash --commit HASH` writes doc/datasheet.md and its plots from the run folder that `make signoff` leaves, for the commit that made it.
+
 A bench can be run on its own, outside sign-off, at any corner:
 
     NAKEDFLASH_PROCESS=ss NAKEDFLASH_VDD=1.08 NAKEDFLASH_TEMP=0 python3 benches/delay.py
@@ -125,11 +135,13 @@ Inside sign-off the same programs read the corner, seed, model header and cell n
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block, the top level, and the encoder netlist generated from rtl/ |
-| rtl/, tb/ | Encoder netlist of kit cells and its exhaustive proof |
+| rtl/, tb/ | Encoder netlist of kit cells and its exhaustive proof, the trim controller, its testbench and reset test |
+| model/ | Real-number model and its parameter file at tt |
+| flow/ | OpenROAD flow script of the trim controller |
 | benches/ | Python benches, the threshold fixture, review runs and plain decks |
-| nakedflash/ | ngspice runner, bench rigs, searches and measurements |
+| nakedflash/ | ngspice runner, bench rigs, searches, measurements, the model's parameter file and the tester's trim sequence |
 | layout/ | The slice layout script, its own rule checks and the layout picture |
-| scripts/ | Generators of the top level, the fixture and the encoder netlist, the crossings run and the CPU table |
+| scripts/ | Generators of the top level, the fixture and the encoder netlist, the model parameters, the datasheet, the crossings run and the CPU table |
 | signoff/ | Locked limits, the sign-off configuration and the open items |
 | tests/ | pytest tests, test cases and the planted faults |
-| doc/ | Slice, clock and encoder notes, the design review table, the crossings table and design failure notes |
+| doc/ | Datasheet, slice, clock, encoder, model, controller and loop notes, the design review table, the crossings table, the open rows with their attempts, and design failure notes |

@@ -47,6 +47,7 @@ The bench first trims the model's slices with nakedflash/trim.py, deciding each 
 
 | Parameter file | SNDR | CPU | Command |
 |---|---|---|---|
+| model/params_tt.txt from `make model-params` (extracted slice at tt, commit fec4e38) | 80.3 dB | 5.1 s | `python3 benches/loop.py` |
 | Stand-in file of the README figures at tt (thresholds ideal plus the half step, step 1.99 mV, t0 0.632 ns, tau 0.1 ns, v1 0.4 V, code_delay 0.66 ns) | 78.3 dB | 4.7 s | `NAKEDFLASH_LOOP_PARAMS=PATH signoff sim signoff/nakedflash.toml loop --corner tt -j 2 --out RUN` |
 
 The same testbench and stand-in file with the zeros at DC (theta = 0, so g = 0, k1 = 1, k2 = 2.132, k0 = 1.1477), run once from a script outside the repository that calls the bench's own synthesize and run_loop, gave 76.5 dB. The spread zeros therefore add 1.8 dB on this record.

@@ -24,7 +24,13 @@ Limits 1.5 and 3 mV. Best figures: single transient steps from -14.0 to 10.9 mV 
 | 2 | Fingers shortened to 6.5 um after the latch was made smaller | trim_range, CI run of commit 1036506 | mean step 1.80 to 1.85 mV, single steps scattered by about 1 mV by the 1.5 mV memory |
 | 3 | Every group built from one 0.15/0.94 um finger, bits 0 to 4 as chains of 2 to 32 fingers in series, switches scaled with the groups | trim_range, CI run of commit 97ef93f | DC steps 0.3 to 2.0 mV, single transient steps -14.0 to 10.9 mV |
 
-Bisections of slice 7 at single-bit codes show the cause (`doc/failures/lsb-chain-transient-weight.md`). Bits 1 to 5 keep their DC weights in a decision, but bit 0, a chain of 32 fingers, weighs 6.7 mV against its 2 mV in DC, so every code with bit 0 set decides about 5 mV high. Eight settling cycles after a code change moved no threshold by more than 0.75 mV, so the fingers do settle. The fix is a change of the lowest bits' groups in the slice and its layout.
+Bisections of slice 7 at single-bit codes show the cause (`doc/failures/lsb-chain-transient-weight.md`). Bits 1 to 5 keep their DC weights in a decision, but bit 0, a chain of 32 fingers, weighs 6.7 mV against its 2 mV in DC, so every code with bit 0 set decides about 5 mV high. Eight settling cycles after a code change moved no threshold by more than 0.75 mV, so the fingers do settle.
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 4 | Bit-0 steering switches 2.5 to 8 um long instead of 1.04 um, patched into a copy of the extracted netlist | slice 7 at tt on the slice rig, codes -1 to 3 and 31 | bit 0 weighed 4.13 to 0.61 mV in a decision against 6.72 mV, but single steps still ranged from -1.3 to 6.8 mV, because every threshold carries the 1 to 2 mV reset memory. layout/slice.py fits at most 4 um. Not taken |
+
+The steps need both a lower reset memory and lowest-bit groups whose dynamic current follows their DC conductance.
 
 ## model_agreement
 

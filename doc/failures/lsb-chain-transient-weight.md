@@ -19,4 +19,14 @@ In DC every bit has its binary weight (1.96 mV for bit 0). In a decision, bit 0 
 
 The bit-0 group is a chain of 32 fingers in series, about 30 um of channel, and bit 1 has 16. Such a chain is an RC line whose time constant is many nanoseconds. Its drain end follows da or db through the steering switch, and the bank drains move at the start of every evaluation. During the decision the vrefp chain and the vrefn chain then draw charging currents that differ by more than their DC conductances, because their channel resistances differ while their capacitances are almost equal. The same mechanism was met with single 20 um fingers (`long-finger-step.md`), and the series chains brought it back for the two lowest bits.
 
-A fix must make the lowest bits' dynamic current follow their DC conductance, for example by building bits 0 and 1 from short groups with a high-value kit resistor in series, which carries little capacitance, or by isolating the chains from the bank drains with the steering switch during the decision. Both change the slice and its layout, and are not done yet.
+A longer bit-0 steering switch limits that charging current. With its four switches lengthened from 1.04 um in a copy of the extracted netlist, bit 0 weighed in a decision (DC weight in brackets):
+
+| Bit-0 switch length (um) | Bit 0, transient (mV) | Single steps -1 to 0, 0 to 1, 1 to 2, 2 to 3 (mV) |
+|---|---|---|
+| 1.04 (drawn) | 6.72 (1.96) | -4.68, 6.72, -2.54 |
+| 2.5 | 4.13 (1.88) | |
+| 4 | 3.30 (1.80) | -1.26, 3.30, 2.12, 5.55 |
+| 6 | 2.70 (1.70) | -0.16, 2.70, 3.22, 1.70 |
+| 8 | 0.61 (1.61) | 0.92, 0.61, 6.82, -1.14 |
+
+On the schematic an 8 um switch took bit 0 from 5.21 to 0.86 mV in a decision (1.61 mV in DC). The single steps still scatter by several millivolts, because each threshold carries the slice's reset memory of 1 to 2 mV at tt, which a step of 1.5 to 3 mV cannot absorb. layout/slice.py fits a switch of up to 4 um in the present rows. The switch was therefore left at 1.04 um. A fix needs both a lower reset memory and bit-0 and bit-1 groups whose dynamic current follows their DC conductance, for example short groups with a high-value kit resistor in series, which carries little capacitance.
