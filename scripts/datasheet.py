@@ -489,9 +489,16 @@ def generate(folder, commit, out, params_path, command):
     reference_moves = [(run.name, figure(run / "command.log", "ref_disturbance_mv"))
                        for run in bench_runs(folder, "codes")]
     text = document(folder, commit, command, values, limits, status, pending, source, netlist_of,
-                    before, after, curves, tt, params, params_path, delays, powers, code_valid, reference_moves)
+                    before, after, curves, tt, params, params_path, delays, powers, code_valid, reference_moves,
+                    shown)
     (out / "datasheet.md").write_text(text)
     progress(f"wrote {out / 'datasheet.md'}")
+
+
+def relative(path):
+    """A path inside the project as the project names it, any other path whole."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def span(pairs, unit, digits=2):
@@ -499,7 +506,7 @@ def span(pairs, unit, digits=2):
 
 
 def document(folder, commit, command, values, limits, status, pending, source, netlist_of, before, after,
-             curves, tt, params, params_path, delays, powers, code_valid, reference_moves):
+             curves, tt, params, params_path, delays, powers, code_valid, reference_moves, shown):
     lines = []
     add = lines.append
     add("# nakedflash datasheet")
@@ -601,7 +608,7 @@ def document(folder, commit, command, values, limits, status, pending, source, n
     add("")
     if params:
         add(f"The line is the model's delay t0 + tau ln(v1 / |overdrive|) with t0 = {params['t0'] * 1e9:.3g} ns, "
-            f"tau = {params['tau'] * 1e12:.3g} ps and v1 = {params['v1'] * 1e3:.3g} mV from {params_path}. "
+            f"tau = {params['tau'] * 1e12:.3g} ps and v1 = {params['v1'] * 1e3:.3g} mV from {relative(params_path)}. "
             "It comes from the model, not from this run.")
         add("")
     else:
