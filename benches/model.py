@@ -407,6 +407,17 @@ def model_trim(folder, parameters, slices):
     return codes, dict(zip(slices, levels))
 
 
+def print_delay_figures(found):
+    """The delay fit of an extraction and the decisions it took."""
+    rig.print_figure("t0_ns", found.t0 * 1e9)
+    rig.print_figure("tau_ns", found.tau * 1e9)
+    rig.print_figure("v1_mv", found.v1 / MV)
+    rig.print_figure("code_delay_ns", found.code_delay * 1e9)
+    rig.print_figure("delay_points", len(found.points))
+    rig.print_figure("decisions", found.decisions)
+    rig.print_figure("unresolved", found.unresolved)
+
+
 def main():
     context = rig.Context.from_environment("model")
     start = time.process_time()
@@ -442,13 +453,7 @@ def main():
         rig.print_figure(f"model_code_{n:02d}", codes[n])
         rig.print_figure(f"vth0_{n:02d}_mv", found.vth0[n] / MV)
         rig.print_figure(f"step_{n:02d}_mv", found.step[n] / MV)
-    rig.print_figure("t0_ns", found.t0 * 1e9)
-    rig.print_figure("tau_ns", found.tau * 1e9)
-    rig.print_figure("v1_mv", found.v1 / MV)
-    rig.print_figure("code_delay_ns", found.code_delay * 1e9)
-    rig.print_figure("delay_points", len(found.points))
-    rig.print_figure("decisions", found.decisions)
-    rig.print_figure("unresolved", found.unresolved)
+    print_delay_figures(found)
     rig.print_figure("cpu_s", time.process_time() - start + rig.child_seconds())
 
 

@@ -67,13 +67,7 @@ def main():
     for n in slices:
         rig.print_figure(f"vth0_{n:02d}_mv", found.vth0[n] / model.MV)
         rig.print_figure(f"step_{n:02d}_mv", found.step[n] / model.MV)
-    rig.print_figure("t0_ns", found.t0 * 1e9)
-    rig.print_figure("tau_ns", found.tau * 1e9)
-    rig.print_figure("v1_mv", found.v1 / model.MV)
-    rig.print_figure("code_delay_ns", found.code_delay * 1e9)
-    rig.print_figure("delay_points", len(found.points))
-    rig.print_figure("decisions", found.decisions)
-    rig.print_figure("unresolved", found.unresolved)
+    model.print_delay_figures(found)
     rig.print_figure("cpu_s", time.process_time() - start + rig.child_seconds())
 
 
