@@ -23,7 +23,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - Holding the references within 1 mV needed nanofarads of decoupling.
      - major
      - Disturbance is common mode in the triode banks, and both references carry equal loads. No decap unless codes shows more than 1 mV on vrefp - vrefn.
-     - On the whole macro at the code centres, vrefp - vrefn was off its source value by at most 1.09 mV at the equalizer's release at tt and 2.51 mV at ss_cold. While the slices regenerated it moved by up to 14.7 mV at tt and 12.2 mV at ss_cold, until the last slice had decided 0.62 ns (tt) and 0.92 ns (ss_cold) after the clock edge [review reference]. Both exceed the 1 mV at which a decap is added. The codes runs of the corner crossings, on the extracted slice, gave 7.3 to 11.5 mV over the evaluate phase [crossings]. The first cut gave 1.20 mV at tt [codes, tt].
+     - On the whole macro at the code centres, vrefp - vrefn was off its source value by at most 1.09 mV at the equalizer's release at tt and 2.51 mV at ss_cold. While the slices regenerated it moved by up to 14.7 mV at tt and 12.2 mV at ss_cold, until the last slice had decided 0.62 ns (tt) and 0.92 ns (ss_cold) after the clock edge [review reference]. Both exceed the 1 mV at which a decap is added. The codes runs of the corner crossings, on the extracted slice, gave 7.9 to 12.0 mV over the evaluate phase [crossings]. The first cut gave 1.20 mV at tt [codes, tt].
    * - 3
      - A search on the macro ran slice by slice and would not finish in CI.
      - blocker
@@ -68,7 +68,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - A register clock in phase with clk captured the previous decision.
      - minor
      - clk_reg is the inverse of clk, so the capture comes 2.5 ns after the rising edge.
-     - The code pins of the whole macro last crossed mid-supply 3.13 ns after the clock edge at tt and 3.51 ns at ss_cold, and were within 10 % of a rail after 3.18 ns and 3.60 ns, so ss_cold misses the 3.5 ns of the timing plan. Every cycle gave the right code [review settling]. The codes runs of the crossings, on the extracted slice, gave 2.94 to 3.34 ns with 16 of 16 centres right [crossings].
+     - The code pins of the whole macro last crossed mid-supply 3.13 ns after the clock edge at tt and 3.51 ns at ss_cold, and were within 10 % of a rail after 3.18 ns and 3.60 ns, so ss_cold misses the 3.5 ns of the timing plan. Every cycle gave the right code [review settling]. The codes runs of the crossings, on the extracted slice, gave 2.95 to 3.36 ns with 16 of 16 centres right [crossings].
    * - 12
      - The model added the half step twice.
      - minor
@@ -93,7 +93,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - The SR latch loaded the outputs by its stored state, a memory of up to 20 mV.
      - major
      - Two identical inverters between the outputs and the SR latch. Bank-drain clamps and an output equalizer were added after runs showed a 31 mV memory (doc/failures/decision-memory.md).
-     - First cut: slice 7 gave +2.96 mV after a +50 mV cycle and +1.44 mV after a -50 mV cycle, a memory of 1.52 mV [review hysteresis]. In the equalized slice the detectors are restored in reset, so their load on the outputs does not depend on the stored state, and the memory bench covers the case (rows 27 and 29). Note that the delay bench failed at two crossings because slices repeated the previous decision 5 mV past their thresholds [crossings].
+     - First cut: slice 7 gave +2.96 mV after a +50 mV cycle and +1.44 mV after a -50 mV cycle, a memory of 1.52 mV [review hysteresis]. In the equalized slice the detectors are restored in reset, so their load on the outputs does not depend on the stored state, and the memory bench covers the case (rows 27 and 29). On the slice before the equalizer was widened, the delay bench failed at two crossings because slices repeated the previous decision 5 mV past their thresholds. On the present slice it decided at all seven [crossings].
    * - 17
      - Plain inverter chains overlap the phases.
      - minor
@@ -113,7 +113,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - The latch can have a dead band at ss, 0 C, 1.08 V.
      - major
      - Sizing rule on Vtn + abs(Vtp) + Vd + the switch drop.
-     - First cut: 1.40 ns at ss_cold against 1.53 ns at ss_hot [delay, ss_cold]. Equalized slice, extracted: 0.61 to 1.18 ns at five corner crossings, the longest at sf, 1.08 V, 0 C. At ss, 1.32 V, 0 C and at fs, 1.08 V, 0 C the bench stopped before a figure because slices decided the wrong way at 5 mV overdrive right after a cycle 50 mV on the other side [crossings]. The corners were not run for this table.
+     - First cut: 1.40 ns at ss_cold against 1.53 ns at ss_hot [delay, ss_cold]. Equalized slice, extracted: 0.71 to 1.32 ns at all seven corner crossings, the longest at sf, 1.08 V, 0 C [crossings]. On the slice before the equalizer was widened, the bench had stopped at ss, 1.32 V, 0 C and at fs, 1.08 V, 0 C because slices decided the wrong way at 5 mV overdrive right after a cycle 50 mV on the other side. The corners were not run for this table.
    * - 21
      - Finger gates on vrefn float at the slow corners and follow da.
      - major
@@ -153,7 +153,7 @@ The present slice uses the equalized reset of the reference paper. While clk is 
      - The power budget left out the regeneration charge of the outputs and bank drains.
      - major
      - The budget counts the regeneration charge and the static reset current, which flows only in the reset phase.
-     - Slice 7 with its SR latch at 200 MS/s, decisions alternating 20 mV each side: the slice's own branches drew 7.3 uW (pull-ups), 39.6 uW (latch header) and 4.4 uW (output stage) in the evaluate phase, and 110.4, -3.1 and 1.9 uW in the reset phase, 160 uW in all. Fifteen slices then take 2.4 mW against the plan's 2.1 mW [slice supply]. The codes runs of the crossings, on the extracted slice, drew 2.2 to 2.6 mW at 1.08 V and 3.3 to 4.7 mW at 1.32 V, where no power row applies [crossings]. The power row at tt was not run for this table.
+     - Slice 7 with its SR latch at 200 MS/s, decisions alternating 20 mV each side: the slice's own branches drew 7.3 uW (pull-ups), 39.6 uW (latch header) and 4.4 uW (output stage) in the evaluate phase, and 110.4, -3.1 and 1.9 uW in the reset phase, 160 uW in all. Fifteen slices then take 2.4 mW against the plan's 2.1 mW [slice supply]. The codes runs of the crossings, on the extracted slice, drew 2.3 to 2.7 mW at 1.08 V and 3.5 to 5.0 mW at 1.32 V, where no power row applies [crossings]. The power row at tt was not run for this table.
    * - 29
      - A memory bench with large aggressors measures the input's settling behind the fixture's 3 kohm rather than the slice's memory.
      - major
@@ -222,7 +222,7 @@ The corner crossings are reported in ``doc/crossings.md``.
 Commands
 --------
 
-The first cut's runs simulated its precharged slice. The runs of the equalized slice were made on commit 9ab2d6a and used the schematic, except the crossings, which used the extracted slice that ``signoff sim`` wrote for the bias bench. For ss_cold, set ``NAKEDFLASH_PROCESS=ss NAKEDFLASH_VDD=1.08 NAKEDFLASH_TEMP=0`` before the command.
+The first cut's runs simulated its precharged slice. The runs of the equalized slice were made on commit 9ab2d6a and used the schematic, except the crossings, which ran on commit 88b1197 with the extracted slice that ``signoff sim`` wrote for the bias bench. For ss_cold, set ``NAKEDFLASH_PROCESS=ss NAKEDFLASH_VDD=1.08 NAKEDFLASH_TEMP=0`` before the command.
 
 ==================  =====================  ===========================================================================
 Run                 Slice                  Command

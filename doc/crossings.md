@@ -22,35 +22,35 @@ crossing's transistors, as the tester does, and then converts at the crossing's 
 ## Results
 
 The runs used the extracted slice netlist that signoff wrote for the bias bench, with a model header of the same form as
-signoff's for each crossing. The runs that printed cpu_s took 153.3 CPU minutes in all. The 2 failed runs printed none. Their wall time, 259 s together, bounds their CPU time, since each bench runs one simulation at a time.
+signoff's for each crossing. The runs that printed cpu_s took 129.4 CPU minutes in all.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives | Bench | Figures | Rows missed | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_1v32_0c | ss | 1.32 | 0 | wcs | delay | delay_ns - | run failed after 131 s: delay: slices decided [False, True, False] at -5 mV overdrive | - |
-| ss_1v32_0c | ss | 1.32 | 0 | wcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.136, power_mw 3.288, ref_disturbance_mv 11.51 | none | 886.7 |
-| ss_1v32_0c | ss | 1.32 | 0 | wcs | bias | startup_ns 237, operating_points 1, end_spread_pct 2.462e-06 | none | 379.9 |
-| ff_1v08_70c | ff | 1.08 | 70 | bcs | delay | delay_ns 0.9458 | none | 137.4 |
-| ff_1v08_70c | ff | 1.08 | 70 | bcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.137, power_mw 2.611, ref_disturbance_mv 7.994 | none | 790 |
-| ff_1v08_70c | ff | 1.08 | 70 | bcs | bias | startup_ns 283.1, operating_points 1, end_spread_pct 3.178e-05 | none | 347.8 |
-| sf_1v08_0c | sf | 1.08 | 0 | typ | delay | delay_ns 1.175 | none | 108.9 |
-| sf_1v08_0c | sf | 1.08 | 0 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.286, power_mw 2.267, ref_disturbance_mv 8.145 | none | 891.9 |
-| sf_1v08_0c | sf | 1.08 | 0 | typ | bias | startup_ns 267.8, operating_points 1, end_spread_pct 1.587e-05 | none | 425.8 |
-| fs_1v08_0c | fs | 1.08 | 0 | typ | delay | delay_ns - | run failed after 128 s: delay: slices decided [False, False, False] at +5 mV overdrive | - |
-| fs_1v08_0c | fs | 1.08 | 0 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.341, power_mw 2.229, ref_disturbance_mv 7.303 | none | 814.4 |
-| fs_1v08_0c | fs | 1.08 | 0 | typ | bias | startup_ns 273.7, operating_points 1, end_spread_pct 2.829e-06 | none | 408.3 |
-| sf_1v32_70c | sf | 1.32 | 70 | typ | delay | delay_ns 0.7505 | none | 124.3 |
-| sf_1v32_70c | sf | 1.32 | 70 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.03, power_mw 3.402, ref_disturbance_mv 10.72 | none | 876 |
-| sf_1v32_70c | sf | 1.32 | 70 | typ | bias | startup_ns 257.5, operating_points 1, end_spread_pct 1.441e-05 | none | 375.6 |
-| fs_1v32_70c | fs | 1.32 | 70 | typ | delay | delay_ns 0.7518 | none | 153.9 |
-| fs_1v32_70c | fs | 1.32 | 70 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.057, power_mw 3.685, ref_disturbance_mv 9.965 | none | 824.7 |
-| fs_1v32_70c | fs | 1.32 | 70 | typ | bias | startup_ns 251.8, operating_points 1, end_spread_pct 3.56e-06 | none | 388.8 |
-| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | delay | delay_ns 0.6083 | none | 117.4 |
-| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 2.939, power_mw 4.746, ref_disturbance_mv 11.09 | none | 808.1 |
-| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | bias | startup_ns 193.1, operating_points 1, end_spread_pct 1.287e-06 | none | 340.9 |
+| ss_1v32_0c | ss | 1.32 | 0 | wcs | delay | delay_ns 1.047 | none | 161.9 |
+| ss_1v32_0c | ss | 1.32 | 0 | wcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.149, power_mw 3.522, ref_disturbance_mv 12.04 | none | 1005 |
+| ss_1v32_0c | ss | 1.32 | 0 | wcs | bias | startup_ns 236, operating_points 1, end_spread_pct 3.072e-07 | none | 5.089 |
+| ff_1v08_70c | ff | 1.08 | 70 | bcs | delay | delay_ns 1.076 | none | 123.9 |
+| ff_1v08_70c | ff | 1.08 | 70 | bcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.152, power_mw 2.692, ref_disturbance_mv 8.052 | none | 884.2 |
+| ff_1v08_70c | ff | 1.08 | 70 | bcs | bias | startup_ns 275.9, operating_points 1, end_spread_pct 8.46e-06 | none | 2.738 |
+| sf_1v08_0c | sf | 1.08 | 0 | typ | delay | delay_ns 1.317 | none | 123.2 |
+| sf_1v08_0c | sf | 1.08 | 0 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.301, power_mw 2.322, ref_disturbance_mv 8.563 | none | 884.5 |
+| sf_1v08_0c | sf | 1.08 | 0 | typ | bias | startup_ns 258, operating_points 1, end_spread_pct 2.298e-06 | none | 4.132 |
+| fs_1v08_0c | fs | 1.08 | 0 | typ | delay | delay_ns 1.303 | none | 126.1 |
+| fs_1v08_0c | fs | 1.08 | 0 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.36, power_mw 2.301, ref_disturbance_mv 7.905 | none | 925.9 |
+| fs_1v08_0c | fs | 1.08 | 0 | typ | bias | startup_ns 272.9, operating_points 1, end_spread_pct 2.598e-06 | none | 3.667 |
+| sf_1v32_70c | sf | 1.32 | 70 | typ | delay | delay_ns 0.9296 | none | 153.3 |
+| sf_1v32_70c | sf | 1.32 | 70 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.041, power_mw 3.689, ref_disturbance_mv 11.06 | none | 1054 |
+| sf_1v32_70c | sf | 1.32 | 70 | typ | bias | startup_ns 254.7, operating_points 1, end_spread_pct 3.637e-06 | none | 3.635 |
+| fs_1v32_70c | fs | 1.32 | 70 | typ | delay | delay_ns 0.92 | none | 157.1 |
+| fs_1v32_70c | fs | 1.32 | 70 | typ | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 3.075, power_mw 3.92, ref_disturbance_mv 9.595 | none | 1034 |
+| fs_1v32_70c | fs | 1.32 | 70 | typ | bias | startup_ns 251.6, operating_points 1, end_spread_pct 1.434e-06 | none | 5.089 |
+| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | delay | delay_ns 0.7123 | none | 148.8 |
+| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | codes | correct_centres 16, wrong_cycles 0, code_valid_ns 2.948, power_mw 5.003, ref_disturbance_mv 10.97 | none | 955.1 |
+| ff_wcs_1v32_0c | ff | 1.32 | 0 | wcs | bias | startup_ns 194.1, operating_points 1, end_spread_pct 6.297e-08 | none | 3.779 |
 
 ## Command
 
-The table was written on 2026-12-24, at commit 9ab2d6a, by
+The table was written on 2026-12-24, at commit 88b1197, by
 
     python3 scripts/crossings.py -j 2
 

@@ -83,6 +83,8 @@ The whole `.ci/run` must stay within 120 CPU minutes. It took 460 CPU minutes in
 
 One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s. A run of one extracted slice at tt with the absent slices lumped took 89 accepted time points a cycle, 3.8 Newton iterations a point, and spent 92 % of its time loading the PSP devices (ngspice `rusage`, 10 cycles at +-4 mV about the threshold). About 20 of those points follow the rising edge and 35 the falling edge and the reset, so the step is set by the circuit and not by the step cap. The locked rows ask for about 900 such cycles of the fixture (20 offset samples, 5 after-trim samples at four points of supply and temperature, the code sequence at six corner runs, and the searches of the other benches).
 
+A fixture deck costs about 45 CPU s before its first cycle: 20 s to expand the kit's device subcircuits and their parameters, 15 s for the operating point (gmin stepping, 252 iterations) and 9 s for the clocked-bias run that sets its starting level (offsets sample 1 of the CI run of commit 97ef93f, ngspice `rusage`). With 25 CPU s a cycle, a lower bound follows from the locked rows alone. The 20 offsets samples need one deck and at least 4 decisions each, so about 48 CPU minutes. The 5 after_trim samples need a search deck with 6 decisions and four decks of at least 4 decisions each, so about 65 CPU minutes. These two benches alone, with half the decisions they take now, use nearly all of the 120 minutes, before codes at four corners and codes_300 at two, fixture_agreement, trim_range, memory, delay and the model bench.
+
 | Attempt | Change | Run | Result |
 |---|---|---|---|
 | 1 | DC thresholds inside the transient's session, brackets about the DC threshold plus its usual shift, one lumped load for the absent slices, trim_range's 64 words in one DC sweep, commit e9c3f5b | CI runs of commits e9c3f5b and 97ef93f | benches 499 CPU minutes, then 444 (whole run 460) |
