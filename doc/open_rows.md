@@ -11,8 +11,7 @@ The drawn slice couples hdr 1.4 fF more to outb than to outa. The transient thre
 | Attempt | Change | Run | Result |
 |---|---|---|---|
 | 1 | Equalizer, bank-drain tie and half the header moved to the other side of their rows, so the devices stand mirrored | extraction of the changed layout, scratch runs of slice 7 at tt | hdr still coupled 4.80 fF to outb against 3.30 fF to outa, and rst grew to 2.57 against 0.18 fF. Not taken |
-
-Next is mirrored Metal2 tracks for the clock phases around the output pair.
+| 2 | Metal2 tracks of the phases ordered symmetrically between the outputs, the equalizer, tie and header half on each side of the latch pairs, output trunks placed first | `signoff run signoff/slice.toml` (PASS), then slice 7 on the slice rig and the delay bench at tt and ss_hot | every phase within 0.13 fF between outa and outb; slice 7's transient threshold 0.12 mV (tt) and 2.6 mV (ss_hot) above DC, against 13.38 and 9.9 mV. Taken; trimmed_error of the CI run follows |
 
 ## trim_step_min, trim_step_max
 
