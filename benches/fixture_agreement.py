@@ -12,10 +12,9 @@ SLICES = [0, 7, 14]
 # A fifth of the 1 mV limit. Behind 3 kohm the fixture's input at the decision moves by about 0.3 mV
 # with the slice's last decision, so a finer step mostly resolves the search path, at one cycle a search.
 RESOLUTION = 2e-4
-# With the clock phases balanced about the outputs, the transient threshold lay 10.75 mV under to 2.15 mV
-# over the DC one at tt and within 2.15 mV of it at ss_hot (delay bench, slices 0, 7 and 14, extracted
-# slice), so the fixture's brackets start at the DC threshold and reaches 16 mV each way.
-EXPECTED_SHIFT = 0.0
+# The fixture's transient threshold lay 5 mV under to 29 mV over its DC one, with a median of 11 mV
+# (offsets in the CI run of commit e274b0d, 20 samples at tt), so its brackets start at 10 +- 16 mV about it
+EXPECTED_SHIFT = 0.010
 FIXTURE_WIDTH = 0.016
 FIXTURE_WIDENINGS = 2
 # Sized for a design that meets the row; a larger difference costs one more decision a doubling

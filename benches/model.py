@@ -19,8 +19,8 @@ SLICES = [0, 7, 14]
 MV = 1e-3
 WIDENINGS = 4
 
-# Code 0 starts at its DC threshold, as the offsets bench does
-EXPECTED_SHIFT = 0.0
+# Code 0 starts from the usual transient shift over the DC threshold, as the offsets bench does
+EXPECTED_SHIFT = 10e-3
 HALF_WIDTH = 16e-3
 RESOLUTION = 0.2e-3
 

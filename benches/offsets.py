@@ -11,10 +11,10 @@ from nakedflash import rig, search  # noqa: E402
 
 WINDOW = 0.4
 RESOLUTION = 5e-4
-# With the clock phases balanced about the outputs, the transient threshold lay 10.75 mV under to 2.15 mV
-# over the DC one at tt and within 2.15 mV of it at ss_hot (delay bench, slices 0, 7 and 14, extracted
-# slice), so each bracket starts at the DC threshold and reaches 16 mV each way.
-EXPECTED_SHIFT = 0.0
+# The transient threshold lay 5 mV under to 29 mV over the DC one, with a median of 11 mV (CI run of
+# commit e274b0d, 20 samples at tt, extracted slice). A bracket of 10 +- 16 mV about the DC threshold
+# holds nearly all of them in 7 decisions, and one widening to 42 mV catches the rest.
+EXPECTED_SHIFT = 10e-3
 HALF_WIDTH = 16e-3
 # Widen until the bracket can reach either window edge
 WIDENINGS = math.ceil(math.log2(2 * WINDOW / HALF_WIDTH))

@@ -78,17 +78,6 @@ CENTROID_TOLERANCE = 0.01
 # Side A and side B nets, whose tracks and trunks are drawn as mirror images
 PAIRS = [("da", "db"), ("vinp", "vinn"), ("outa", "outb"), ("xa", "xb"), ("xfa", "xfb"), ("above", "below"), ("xpua/drain", "xpub/drain")]
 
-# Clock phases and the latch outputs they must couple to equally. In a band that holds both outputs, hdr
-# runs between them with rst on a track each side of it, joined through its trunk, and the other phases
-# stay beyond an empty track. Each femtofarad of difference on hdr moves the threshold by about 20 mV.
-PHASES = {"hdr", "hdrb", "rst", "rstb", "pub", "top"}
-OUTPUTS = ("outa", "outb")
-BETWEEN = "hdr"
-FLANKING = "rst"
-
-# Tracks that such a band may need beyond one a net, for the second rst track and two empty ones
-SPARE = 3
-
 # Ports that leave at the bottom edge, towards the reference straps
 BOTTOM_PORTS = {"vinp", "vinn", "vrefp", "vrefn", "vss"} | {f"g{side}{k}" for side in "ab" for k in range(UNITS)}
 
@@ -291,18 +280,16 @@ def rows(devices):
             strip = [f"xspa{bit}:sd", f"xsna{bit}:ds", f"xsnb{bit}:sd", f"xspb{bit}:ds"]
         switches += [f"^fp{bit},fn{bit}", "|"] + strip + ["|", f"xtn{bit}"]
 
-    # Latch nMOS A B B A twice on separate diffusions, with the equalizer, the tie and the output stages mirrored
-    # around them. Every device that a phase drives stands on both sides, so that its gate and contacts couple
-    # to the two outputs alike.
+    # Latch nMOS A B B A twice on separate diffusions, the output stages mirrored around them
     latch_n = ["dummy:vss"] + [f"xn{side}:{way}" for side, way in zip("abbaabba", ["sd", "sd", "ds", "ds"] * 2)] + ["dummy:vss"]
-    latch = (["xian:ds", "xdaf:sd", "xdan:sd", "|", "xen:sd", "xen:ds", "|", "xtie:sd"] + sum((["|", token] for token in latch_n), [])
-             + ["|", "xtie:sd", "|", "xen:ds", "xen:sd", "|", "xdbn:ds", "xdbf:ds", "xibn:sd"])
+    latch = (["xian:ds", "xdaf:sd", "xdan:sd", "|", "xen:sd", "xen:ds", "|", "xen:sd", "xen:ds"] + sum((["|", token] for token in latch_n), [])
+             + ["|", "xtie:sd", "|", "xtie:ds", "|", "xdbn:ds", "xdbf:ds", "xibn:sd"])
 
-    # Latch pMOS by pairs on the shared header, with half of the header and the equalizer on each side
+    # Latch pMOS by pairs on the shared header, the output stages mirrored around them
     latch_p = ["dummy"] + [f"xp{side}:{way}" for side in "abba" for way in ("sd", "ds")] + ["dummy"]
     upper = (["xtp4:ds", "|", "xtp2:ds", "xtp0:sd", "|", "xiap:ds", "xdap:sd", "xdar:ds", "|", "xpua/xswitch:ds", "|",
-              "xep:sd", "xep:ds", "|", "xh:ds", "xh:sd", "xh:ds", "|"] + latch_p
-             + ["|", "xh:sd", "xh:ds", "xh:sd", "|", "xep:ds", "xep:sd", "|", "xpub/xswitch:sd", "|", "xdbr:sd", "xdbp:ds", "xibp:sd",
+              "xh:ds", "xh:sd", "xh:ds", "xh:sd", "xh:ds", "xh:sd", "|"] + latch_p
+             + ["|", "xep:sd", "xep:ds", "|", "xep:sd", "xep:ds", "|", "xpub/xswitch:sd", "|", "xdbr:sd", "xdbp:ds", "xibp:sd",
                 "|", "xtp1:ds", "xtp5:sd", "|", "xtp3:ds"])
 
     # Pull-up sources by pairs, A B B A three times
@@ -489,15 +476,11 @@ class Pin:
 class Band:
     nets: list
     tracks: dict = field(default_factory=dict)  # net: track index
-    twins: dict = field(default_factory=dict)  # net: second track index, joined through the net's trunk
     count: int = 0
     bottom: float = 0.0
 
     def y(self, net):
         return self.bottom + TRACK / 2 + self.tracks[net] * TRACK
-
-    def ys(self, net):
-        return [self.bottom + TRACK / 2 + index * TRACK for index in (self.tracks[net], self.twins.get(net)) if index is not None]
 
 
 def pack(key, band, pins, trunks, width):
@@ -520,9 +503,6 @@ def pack(key, band, pins, trunks, width):
             right = max(spans[first][1], width - spans[second][0])
             spans[first], spans[second] = (left, right), (width - right, width - left)
 
-    if straddled(spans):
-        return straddle(key, band, spans, trunks, width)
-
     # Pack by left edges, the two nets of a pair taking turns at the lower track from row to row
     turn, start = {}, {net: left for net, (left, _) in spans.items()}
     for pair in PAIRS:
@@ -538,55 +518,6 @@ def pack(key, band, pins, trunks, width):
         ends[track] = right
         band.tracks[net] = track
     band.count = len(ends)
-    return spans
-
-
-def straddled(nets):
-    return all(net in nets for net in OUTPUTS) and bool(PHASES & set(nets))
-
-
-def left_edge(nets, spans):
-    """Nets packed onto as few tracks as their spans allow, by left edges."""
-    tracks, ends = [], []
-    for left, net in sorted((spans[net][0], net) for net in nets):
-        track = next((index for index, end in enumerate(ends) if end + SPACE <= left), len(ends))
-        if track == len(ends):
-            tracks.append([])
-            ends.append(0.0)
-        tracks[track].append(net)
-        ends[track] = spans[net][1]
-    return tracks
-
-
-def straddle(key, band, spans, trunks, width):
-    """Output tracks next to the row with hdr between them, the rest beyond them, the other phases outermost
-    and an empty track on each side of those, towards the next band."""
-    flanked = BETWEEN in spans and FLANKING in spans and FLANKING in trunks
-    phases = sorted(net for net in spans if net in PHASES and net != BETWEEN and not (flanked and net == FLANKING))
-    rest = left_edge([net for net in spans if net not in PHASES and net not in OUTPUTS], spans)
-    outer = left_edge(phases, spans)
-
-    # Centre the middle spans, so that they run equally far along both outputs
-    middle = [net for net in (FLANKING, BETWEEN, FLANKING) if net in spans and (flanked or net == BETWEEN)]
-    for net in set(middle):
-        left, right = spans[net]
-        spans[net] = (min(left, width - right), max(right, width - left))
-
-    # Order the tracks from the row outwards, alternating the outputs from row to row
-    near, far = OUTPUTS[::-1] if key[0] % 2 else OUTPUTS
-    tracks = [[near]] + [[net] for net in middle] + [[far]] + rest + ([[]] + outer if outer else []) + [[]]
-    if len(tracks) > len(band.nets) + SPARE:
-        raise SystemExit(f"slice: the outputs of band {key} need {len(tracks)} tracks for {len(band.nets)} nets")
-
-    # Pins reach the track of a net nearest the row, and the second track joins through the trunk
-    for place, nets in enumerate(tracks):
-        index = place if key[1] == "above" else len(tracks) - 1 - place
-        for net in nets:
-            if net in band.tracks:
-                band.twins[net] = index
-            else:
-                band.tracks[net] = index
-    band.count = len(tracks)
     return spans
 
 
@@ -696,7 +627,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
         return places, y
 
     # Place trunks on a provisional stack where every net has a track of its own
-    counts = {key: len(band.nets) + (SPARE if straddled(band.nets) else 0) for key, band in bands.items()}
+    counts = {key: len(band.nets) for key, band in bands.items()}
     provisional, height = stack(counts)
     trunks = Trunks(0.3, width - 0.3)
     trunk_x = {}
@@ -720,7 +651,7 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
         return low, high
 
     remaining = sorted((net for net in trunk_nets if net not in trunk_x),
-                       key=lambda net: (net not in hints, net not in OUTPUTS, -(span(net)[1] - span(net)[0]), net))
+                       key=lambda net: (net not in hints, -(span(net)[1] - span(net)[0]), net))
     mate = {first: second for pair in PAIRS for first, second in (pair, pair[::-1])}
     for net in remaining:
         if net in hints:
@@ -730,11 +661,6 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
         else:
             preferred = shortest(net, pins)
         trunk_x[net] = trunks.place(preferred, *span(net))
-
-        # Keep the columns beside the output trunks clear, so that no long static line loads one output alone
-        if net in OUTPUTS:
-            for side in (-1, 1):
-                trunks.fix(trunk_x[net] + side * TRUNK, *span(net))
 
     # Pack the bands and stack them for good
     track_spans = {key: pack(key, band, pins, trunk_x, width) for key, band in bands.items()}
@@ -795,10 +721,10 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
             drawing.box(METAL1, pin.x - 0.08, start - 0.1, pin.x + 0.08, y_track)
         via1(drawing, pin.x, y_track)
     for key, band in bands.items():
-        for net in band.tracks:
+        for net, track in band.tracks.items():
             left, right = track_spans[key][net]
-            for y in band.ys(net):
-                drawing.box(METAL2, left, y - WIRE / 2, right, y + WIRE / 2)
+            y = band.y(net)
+            drawing.box(METAL2, left, y - WIRE / 2, right, y + WIRE / 2)
     ends = {}
     for net, centre, lane, number_ in drops:
         y = places[number_] + layout_rows[number_]["height"] + GATE_CONT + 0.08
@@ -809,7 +735,8 @@ def build(schematic=SCHEMATIC, output=OUTPUT, verbose=False):
         ends[net] = (y, y)
     for key, band in bands.items():
         for net in band.tracks:
-            for y in band.ys(net) if net in trunk_x else []:
+            if net in trunk_x:
+                y = band.y(net)
                 drawing.centred(VIA2, trunk_x[net], y, 0.19, 0.19)
                 low, high = ends.get(net, (y, y))
                 ends[net] = (min(low, y), max(high, y))

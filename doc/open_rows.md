@@ -11,7 +11,9 @@ The drawn slice couples hdr 1.4 fF more to outb than to outa. The transient thre
 | Attempt | Change | Run | Result |
 |---|---|---|---|
 | 1 | Equalizer, bank-drain tie and half the header moved to the other side of their rows, so the devices stand mirrored | extraction of the changed layout, scratch runs of slice 7 at tt | hdr still coupled 4.80 fF to outb against 3.30 fF to outa, and rst grew to 2.57 against 0.18 fF. Not taken |
-| 2 | Metal2 tracks of the phases ordered symmetrically between the outputs, the equalizer, tie and header half on each side of the latch pairs, output trunks placed first | `signoff run signoff/slice.toml` (PASS), then slice 7 on the slice rig and the delay bench at tt and ss_hot | every phase within 0.13 fF between outa and outb; slice 7's transient threshold 0.12 mV (tt) and 2.6 mV (ss_hot) above DC, against 13.38 and 9.9 mV. Taken; trimmed_error of the CI run follows |
+| 2 | Metal2 tracks of the phases ordered symmetrically between the outputs, the equalizer, tie and header half on each side of the latch pairs, output trunks placed first | `signoff run signoff/slice.toml` (PASS), slice 7 on the slice rig, then the CI run of commit c07def7, stopped after most benches had finished | every phase within 0.13 fF between outa and outb, slice 7 within 0.6 mV (tt) and 2.6 mV (ss_hot) of its DC threshold. trimmed_error rose to 26.0 mV (samples 26.0, 14.2, 13.9, 19.1, 15.5), reset_memory to 9.1 mV (tt) and 24.9 mV (ss_hot), codes at ss_cold fell to 15 of 16 and power rose to 3.30 mW, because the hdr kick had hidden the memory of the last decision (`doc/failures/layout-clock-coupling.md`). Not taken |
+
+A balanced layout needs first a reset that clears the last decision by itself.
 
 ## trim_step_min, trim_step_max
 

@@ -85,7 +85,7 @@ The cell has no feedback loop, so it has no loop stability to show. Its one oper
 
 ## Layout
 
-layout/slice.py draws the slice from cells/slice.spice with klayout.db and the kit's MOS PCells. You build it with `make layout`, which writes build/gds/slice.gds and then runs the project's own LU.b and wide-line spacing checks (layout/rules.py). `make layout-picture` renders doc/slice_layout.png. The slice has twelve rows of devices and three tap rows. It measures 51.56 x 71.00 um (3661 um2), with the 242 transistors drawn as 288 fingers (both printed by `python3 layout/slice.py`).
+layout/slice.py draws the slice from cells/slice.spice with klayout.db and the kit's MOS PCells. You build it with `make layout`, which writes build/gds/slice.gds and then runs the project's own LU.b and wide-line spacing checks (layout/rules.py). `make layout-picture` renders doc/slice_layout.png. The slice has twelve rows of devices and three tap rows. It measures 51.56 x 67.00 um (3455 um2), with the 242 transistors drawn as 284 fingers (both printed by `python3 layout/slice.py`).
 
 | Rows, bottom up | Contents |
 |---|---|
@@ -103,13 +103,13 @@ The matched groups are placed in common centroid. In the bank rows, units of one
 
 Dummies come in pairs around their matched group. The first copies the finger after it and the second the finger before it (doc/failures/layout-latch-dummy.md). The script stops if a dummy has no partner, if the drawing and the schematic differ, or if the gate centroids of a matched group (banks, latch nMOS, latch pMOS, pull-up sources and trim bits 0 to 4) lie more than 10 nm apart.
 
-Horizontal Metal2 tracks run in bands between the rows, and vertical Metal3 trunks join the bands. The nets of side A and side B are drawn as mirror images. In a band that holds both latch outputs, the tracks run outward from the device row as the near output, rst, hdr, a second rst track, the far output, the other nets, and then the remaining phases behind a spare track, and the near output alternates from band to band. The equalizer, the bank-drain tie and the header stand half on each side of the latch pairs. The output trunks are placed first, with the trunk columns beside them kept clear. Every clock phase then couples to outa and outb within 0.13 fF (doc/failures/layout-clock-coupling.md). The ports are Metal3 pins. vinp, vinn, vrefp, vrefn, vss and the reference gates leave at the bottom edge, towards the straps, and the other ports at the top edge. One n-well covers both pMOS rows and the vdd tap.
+Horizontal Metal2 tracks run in bands between the rows, and vertical Metal3 trunks join the bands. The nets of side A and side B are drawn as mirror images. The ports are Metal3 pins. vinp, vinn, vrefp, vrefn, vss and the reference gates leave at the bottom edge, towards the straps, and the other ports at the top edge. One n-well covers both pMOS rows and the vdd tap.
 
 CI checks the drawn slice against its schematic with signoff/slice.toml, which also holds the DC threshold of the extracted slice 3 in reset within 5 mV of its ideal -200 mV (row threshold_3). Every bench of signoff/nakedflash.toml simulates the extracted slice.
 
 ## Known limits
 
-- With the clock phases balanced, slice 7's transient threshold lies within 0.6 mV of its DC threshold at tt but 2.6 mV above it at ss_hot, and outa still carries 1.4 fF more wiring than outb, with the bank drains coupled 2.69 fF to outa against 1.15 fF to outb (doc/failures/layout-clock-coupling.md).
+- The drawn slice couples hdr and the other clock phases unequally to outa and outb, because the router places the phase tracks beside one output or the other, so the extracted slice decides away from its DC threshold until the phase tracks are mirrored about the output pair or the latch is made less sensitive to the hdr edge (doc/failures/layout-clock-coupling.md).
 - At ss_hot the extracted slice 7 alternated its decision from cycle to cycle for inputs between -10 and +10 mV, because the equalizer did not clear the outputs within the reset, and a wider equalizer cures it but at four times the width slowed the 5 mV decision from 1.51 to 1.70 ns against the 1.5 ns limit (doc/failures/reset-memory-ss-hot.md).
 - Once the clock starts, vbp settles from its DC level to a lower clocked level with a time constant near 60 ns at ss_hot and the thresholds drift for about 300 ns, so the benches start from the clocked level and you should let the clock run at least that long before a trim search (doc/failures/clocked-bias-drift.md).
 - If you simulate fewer than fifteen slices, you must keep the absent slices' gates on rst, rstb, hdr and hdrb, because without them the phase edges are faster and the extracted slice 7 decided about 20 mV lower at tt than in the 15-slice fixture (doc/failures/slice-rig-clock-load.md).
