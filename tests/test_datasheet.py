@@ -47,11 +47,11 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_figures_take_the_last_line():
-    figures = datasheet.read_figures(CASES / "command.log")
+    figures = datasheet.read_figures(CASES / "bench_output.txt")
     print(figures)
     assert figures == {"delay_ns": 1.1, "unresolved": 0.0, "cpu_s": 159.221}
     with pytest.raises(DatasheetError, match="no figure power_mw"):
-        datasheet.figure(CASES / "command.log", "power_mw")
+        datasheet.figure(CASES / "bench_output.txt", "power_mw")
 
 
 def test_params_known_answer():

@@ -66,7 +66,7 @@ nakedflash/trim.py is the same search as the tester's sequence, slice by slice. 
 
 ## Results
 
-Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean clone of commit 97ef93f, which ended in SIGNOFF OPEN with every miss listed in `signoff/pending`. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the CI run: `.ci/run` on a clean clone of commit 5dd387f, which ended in SIGNOFF OPEN with every miss listed in `signoff/pending`. The transistor rows simulate the extracted slice, and the model, controller and loop rows run on the model and the logic. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -82,9 +82,13 @@ Every figure is from the extracted slice, in the CI run: `.ci/run` on a clean cl
 | trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, bit steps 1.88 to 2.08 mV | met |
 | fixture_agreement (own row) | at most 1 mV | 5.3 mV (tt), 12.9 mV (ss_hot), 6.5 mV (ss_cold), 3.5 mV (ff_cold) | open |
 | bias_startup, bias_operating_points, bias_held_starts (own rows) | | start-up 198 to 335 ns, one operating point, held starts within 0.0002 % | met |
-| model_agreement, ctrl_* | | not built | open |
+| model_agreement, 3 samples, tt, slices 0, 7 and 14 | at most 3 mV | 5.30, 5.24 and 7.54 mV | open |
+| ctrl_bench_failures, ctrl_bench_trials | none of at least 100 | none of 204 | met |
+| ctrl_reset_unknown | none | none | met |
+| ctrl_route_violations, ctrl_setup_slack, ctrl_hold_slack (slow and fast corners, 5 % derate) | none, at least 0 ns | none, 0.462 ns (slow), 0.112 ns (fast) | met |
+| loop_sndr (stretch), model with model/params_tt.txt | at least 65 dB | 80.3 dB | printed |
 
-The slice converts at every corner, its untrimmed spread meets the limit, and its trim range covers the spread. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which puts the transient threshold 5 to 29 mV above the DC one and makes that shift drift with supply and temperature (doc/failures/layout-clock-coupling.md), so the trimmed thresholds miss the 10 mV limit. The same shift changes by 4 to 9 mV with the low trim bits, so single trim steps in transient are far from the even 2 mV steps in DC. At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). These items stay in `signoff/pending` with their figures.
+The slice converts at every corner, its untrimmed spread meets the limit, and its trim range covers the spread. In a decision the 32-finger chain of trim bit 0 weighs 6.7 mV against its 2 mV in DC (doc/failures/lsb-chain-transient-weight.md), so single trim steps alternate and the model, whose threshold is linear in the code, misses the transistors' trimmed thresholds by 5 to 8 mV. The drawn slice couples the header phase hdr to one output 1.4 fF more than to the other, which puts the transient threshold 5 to 29 mV above the DC one and makes that shift drift with supply and temperature (doc/failures/layout-clock-coupling.md), so the trimmed thresholds miss the 10 mV limit. At the ss corners the reset only just clears the last decision, and the equalizer that does so slows the decision past 1.5 ns (doc/failures/reset-memory-ss-hot.md). A layout with the clock phases balanced about the outputs was tried and not taken: without the hdr kick the slice kept a 9 to 25 mV memory of its last decision (doc/failures/layout-clock-coupling.md). `doc/open_rows.md` lists every open row with its attempts. These items stay in `signoff/pending` with their figures.
 
 A decision that resolves late stopped ngspice with "timestep too small" at clk_b, the first inverter on clk, in five runs of the CI run of commit e9c3f5b. The clock driver has since gained estimated wire loads on its inner nodes, and the CI run of commit 97ef93f met no such stop (doc/failures/late-decision-newton-stop.md). The same loads moved delay at the ss corners from 1.70 to 1.83 ns.
 
@@ -94,21 +98,26 @@ Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| after_trim | 5 | 1215 to 1454 | 110.3 |
-| offsets | 20 | 200 to 300 | 81.5 |
-| codes | 4 | 920 to 1080 | 66.8 |
-| fixture_agreement | 4 | 842 to 957 | 60.1 |
-| trim_range | 4 | 502 to 942 | 44.9 |
-| memory | 4 | 449 to 543 | 33.7 |
-| codes_300 | 2 | 945 to 978 | 32.0 |
-| delay | 4 | 141 to 162 | 10.4 |
-| trim_pins | 1 | 227 to 227 | 3.8 |
-| bias | 4 | 3 to 5 | 0.3 |
-| all benches | 52 | | 443.8 |
+| after_trim | 5 | 1236 to 1386 | 109.6 |
+| offsets | 20 | 232 to 314 | 86.2 |
+| codes | 4 | 1030 to 1114 | 71.1 |
+| fixture_agreement | 4 | 930 to 1104 | 67.4 |
+| trim_range | 4 | 535 to 960 | 46.7 |
+| memory | 4 | 443 to 543 | 31.8 |
+| codes_300 | 2 | 921 to 967 | 31.5 |
+| model | 3 | 201 to 250 | 11.3 |
+| delay | 4 | 125 to 160 | 9.5 |
+| ctrl_flow | 1 | 423 | 7.1 |
+| trim_pins | 1 | 253 | 4.2 |
+| bias | 4 | 4 to 5 | 0.3 |
+| ctrl_bench | 1 | 6 | 0.1 |
+| loop | 1 | 5 | 0.1 |
+| ctrl_reset | 1 | 0.2 | 0.0 |
+| all benches | 59 | | 476.8 |
 
-Runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). With the build, the fault run and the tests, `.ci/run` took 460 CPU minutes and 76 minutes on 8 cores.
+Runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). The benches of the CI run of commit 5dd387f took 476.8 CPU minutes, and the whole run 87 minutes on 8 cores. That run stopped in its tests on a test case file that git ignored, before it printed its own CPU total, so the next commit renames the file.
 
-The whole `.ci/run` is therefore nearly four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
+The whole `.ci/run` is therefore about four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
 
 ## Setting up and running
 

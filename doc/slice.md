@@ -85,7 +85,7 @@ The cell has no feedback loop, so it has no loop stability to show. Its one oper
 
 ## Layout
 
-layout/slice.py draws the slice from cells/slice.spice with klayout.db and the kit's MOS PCells. You build it with `make layout`, which writes build/gds/slice.gds and then runs the project's own LU.b and wide-line spacing checks (layout/rules.py). `make layout-picture` renders doc/slice_layout.png. The slice has twelve rows of devices and three tap rows. It measures 51.56 x 67.00 um (3455 um2), with the 242 transistors drawn as 284 fingers (both printed by `python3 layout/slice.py`).
+layout/slice.py draws the slice from cells/slice.spice with klayout.db and the kit's MOS PCells. You build it with `make layout`, which writes build/gds/slice.gds and then runs the project's own LU.b and wide-line spacing checks (layout/rules.py). `make layout-picture` renders doc/slice_layout.png. The slice has twelve rows of devices and three tap rows. It measures 51.56 x 66.50 um (3429 um2), with the 242 transistors drawn as 288 fingers (both printed by `python3 layout/slice.py`).
 
 | Rows, bottom up | Contents |
 |---|---|
