@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,7 +13,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from nakedflash import parameters, search, trim  # noqa: E402
+from nakedflash import icarus, parameters, search, trim  # noqa: E402
 
 MODEL = ROOT / "model" / "nakedflash.sv"
 PARAMS = ROOT / "model" / "params_tt.txt"
@@ -206,9 +204,6 @@ endmodule
 
 
 def run_loop(folder, params_path, trim_word, coefficients, amplitude, frequency, cycles):
-    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        raise SystemExit("loop: iverilog and vvp must be installed")
     if not MODEL.is_file():
         raise SystemExit(f"loop: {MODEL} does not exist")
     bench = folder / "loop_tb.sv"
@@ -216,14 +211,11 @@ def run_loop(folder, params_path, trim_word, coefficients, amplitude, frequency,
                                       period_ns=PERIOD * 1e9, amplitude=amplitude, frequency_ghz=frequency * 1e-9,
                                       substeps=SUBSTEPS, cycles=cycles, lsb=LSB, **coefficients))
     program = folder / "loop.vvp"
-    built = subprocess.run([iverilog, "-g2012", "-s", "loop_tb", "-o", str(program), str(MODEL), str(bench)],
-                           capture_output=True, text=True)
-    if built.returncode:
-        raise SystemExit(f"loop: iverilog failed: {built.stderr.strip()}")
-    done = subprocess.run([vvp, "-n", str(program), f"+nakedflash_params={params_path}"], cwd=folder,
-                          capture_output=True, text=True)
-    if done.returncode or "FATAL" in done.stdout or "FATAL" in done.stderr:
-        raise SystemExit(f"loop: vvp failed: {(done.stdout + done.stderr).strip()[-2000:]}")
+    try:
+        vvp = icarus.build("loop_tb", [MODEL, bench], program)
+        icarus.run(vvp, program, [f"+nakedflash_params={params_path}"], folder)
+    except icarus.IcarusError as error:
+        raise SystemExit(f"loop: {error}") from None
     lines = (folder / "codes.txt").read_text().split()
     if len(lines) != cycles:
         raise SystemExit(f"loop: {len(lines)} codes for {cycles} cycles")

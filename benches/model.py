@@ -2,15 +2,13 @@
 """Model agreement bench"""
 
 import math
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nakedflash import ngspice, rig, search  # noqa: E402
+from nakedflash import icarus, ngspice, rig, search  # noqa: E402
 from nakedflash.parameters import ParameterError, Parameters, read_parameters  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -351,16 +349,10 @@ class ModelRig:
         self.codes = [0] * len(self.slices)
         self.levels = [rig.ideal(n) for n in self.slices]
         self.history = []
-        iverilog, self.vvp = shutil.which("iverilog"), shutil.which("vvp")
-        if iverilog is None or self.vvp is None:
-            raise ngspice.SimulationError("iverilog and vvp must be installed to run the model")
         driver = self.folder / "model_drive.sv"
         driver.write_text(DRIVER.format(parts=len(self.slices), vrefp=rig.VREFP, vrefn=rig.VREFN, vcm=rig.VCM))
         self.program = self.folder / "model_drive.vvp"
-        built = subprocess.run([iverilog, "-g2012", "-s", "model_drive", "-o", str(self.program), str(MODEL),
-                                str(driver)], capture_output=True, text=True)
-        if built.returncode:
-            raise ngspice.SimulationError(f"iverilog failed on the model: {built.stderr.strip()}")
+        self.vvp = icarus.build("model_drive", [MODEL, driver], self.program)
 
     def run_cycle(self):
         """Replay every cycle so far with the present inputs added, and return this cycle's decisions."""
@@ -368,11 +360,12 @@ class ModelRig:
         stimulus = self.folder / "stimulus.txt"
         stimulus.write_text("".join(" ".join(f"{n} {code} {level:.12g}" for n, code, level in zip(self.slices, codes, levels))
                                     + "\n" for levels, codes in self.history))
-        done = subprocess.run([self.vvp, "-n", str(self.program), f"+nakedflash_params={self.parameters}",
-                               f"+stimulus={stimulus}"], capture_output=True, text=True, cwd=self.folder)
-        (self.folder / "model_drive.log").write_text(done.stdout + done.stderr)
-        if done.returncode or "FATAL" in done.stdout + done.stderr:
-            raise ngspice.SimulationError(f"the model stopped: {(done.stdout + done.stderr).strip()[-400:]}")
+        try:
+            done = icarus.run(self.vvp, self.program, [f"+nakedflash_params={self.parameters}",
+                                                       f"+stimulus={stimulus}"], self.folder, tail=400,
+                              log=self.folder / "model_drive.log")
+        except icarus.IcarusError as error:
+            raise ngspice.SimulationError(f"the model stopped: {error}") from None
         lines = [line.split() for line in done.stdout.splitlines() if line.startswith("cycle ")]
         if len(lines) != len(self.history) or f"cycles {len(self.history)}" not in done.stdout:
             raise ngspice.SimulationError(f"the model ran {len(lines)} of {len(self.history)} cycles")
