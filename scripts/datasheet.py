@@ -519,8 +519,10 @@ def document(folder, commit, command, values, limits, status, pending, source, n
         "200 MS/s. It is the multibit quantizer of a second-order continuous-time delta-sigma ADC. Fifteen "
         "Lewis-Gray comparator slices see the same input. Each slice sets its threshold with banks of triode "
         "nMOS units on the input and on the references, so no resistor ladder or switched capacitor is needed. "
-        "A 6-bit trim bank in each slice moves its threshold in 64 steps of about 2 mV, and the production trim "
-        "brings every threshold to within one step below its ideal value at 1.2 V and 27 C. The slice thresholds "
+        "A 6-bit trim bank in each slice moves its threshold in 64 steps of about 2 mV in DC (in a decision the "
+        "steps are uneven, see trim_step_min and trim_step_max), and on the model the production trim brings "
+        "every threshold to within one step below its ideal value at 1.2 V and 27 C (for the transistors, see "
+        "Trim procedure). The slice thresholds "
         "lie at ((2n - 14) / 14) (vrefp - vrefn) for slice n, which is -350 to +350 mV in 50 mV steps with the "
         "nominal references.")
     add("")
@@ -677,8 +679,10 @@ def document(folder, commit, command, values, limits, status, pending, source, n
         f"{cycles / 200:.1f} us at 200 MHz. A wrong number of "
         "words or a word that is not a 15-bit integer stops the trim with TrimError.")
     add("")
-    add("After trim the threshold of a slice sits within one trim step below its ideal value at the trim "
-        "point. A slice whose offset is beyond the trim range ends at code -32 or +31 with its last decision "
+    add("On the model, the trimmed threshold of a slice sits within one trim step below its ideal value at "
+        "the trim point. On the extracted slice at tt the trimmed thresholds lay 1.3 to 6.4 mV above ideal "
+        "(model bench at tt), because the trim steps are uneven in a decision (trim_step_min and "
+        "trim_step_max, open). A slice whose offset is beyond the trim range ends at code -32 or +31 with its last decision "
         "still pointing outward, and the procedure flags it (outcome.flagged, and the last column of the "
         "report). Such a part must be rejected, because nothing at the outputs shows the residual error.")
     add("")

@@ -79,7 +79,7 @@ Every figure is from the CI run: `.ci/run` on a clean clone of commit 5dd387f, w
 | delay, 5 mV beyond the trimmed threshold | at most 1.5 ns | 1.07 ns (tt), 1.83 ns (ss_hot), 1.83 ns (ss_cold), 0.71 ns (ff_cold) | open |
 | reset_memory | at most 2 mV | 1.9 mV (tt), 4.1 mV (ss_hot), 4.3 mV (ss_cold), 0.5 mV (ff_cold) | open |
 | codes_300 (stretch), ss_hot and ss_cold | 16 | 2 and 2 | printed |
-| trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, bit steps 1.88 to 2.08 mV | met |
+| trim_pins, trim_pins_checked (own rows) | no wrong move, 90 pins | none of 90, DC bit steps 1.88 to 2.08 mV | met |
 | fixture_agreement (own row) | at most 1 mV | 5.3 mV (tt), 12.9 mV (ss_hot), 6.5 mV (ss_cold), 3.5 mV (ff_cold) | open |
 | bias_startup, bias_operating_points, bias_held_starts (own rows) | | start-up 198 to 335 ns, one operating point, held starts within 0.0002 % | met |
 | model_agreement, 3 samples, tt, slices 0, 7 and 14 | at most 3 mV | 5.30, 5.24 and 7.54 mV | open |

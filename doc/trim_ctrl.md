@@ -1,6 +1,6 @@
 # Trim controller
 
-trim_ctrl runs the production trim search of one slice at a time on clk and holds the fifteen trim codes that drive the macro's 90 trim pins. The tester holds the differential input at the ideal threshold of slice n, (2n - 14) / 14 x (vrefp - vrefn), and starts a search with n. The controller then finds the code that leaves the slice's threshold within one step below the input, which is the search of trim_search in nakedflash/search.py with a majority of 7.
+trim_ctrl runs the production trim search of one slice at a time on clk and holds the fifteen trim codes that drive the macro's 90 trim pins. The tester holds the differential input at the ideal threshold of slice n, (2n - 14) / 14 x (vrefp - vrefn), and starts a search with n. The controller then finds the code that leaves the slice's threshold within one step below the input on the model (on the transistors, see the datasheet's Trim procedure). Its search is that of trim_search in nakedflash/search.py with a majority of 7.
 
 The logic is rtl/trim_ctrl.sv. It is synthesised and routed with the kit's standard cells by the stock OpenROAD flow in flow/.
 
