@@ -522,9 +522,8 @@ def document(folder, commit, command, values, limits, status, pending, source, n
         "A 6-bit trim bank in each slice moves its threshold in 64 steps of about 2 mV in DC (in a decision the "
         "steps are uneven, see trim_step_min and trim_step_max), and on the model the production trim brings "
         "every threshold to within one step below its ideal value at 1.2 V and 27 C (for the transistors, see "
-        "Trim procedure). The slice thresholds "
-        "lie at ((2n - 14) / 14) (vrefp - vrefn) for slice n, which is -350 to +350 mV in 50 mV steps with the "
-        "nominal references.")
+        "Trim procedure). The slice thresholds lie at ((2n - 14) / 14) (vrefp - vrefn) for slice n, which is "
+        "-350 to +350 mV in 50 mV steps with the nominal references.")
     add("")
     add("The macro converts on the rising edge of clk. The slices decide during the high phase and reset "
         "during the low phase, each SR latch holds its therm output for a whole cycle, and the encoder captures "
@@ -682,9 +681,10 @@ def document(folder, commit, command, values, limits, status, pending, source, n
     add("On the model, the trimmed threshold of a slice sits within one trim step below its ideal value at "
         "the trim point. On the extracted slice at tt the trimmed thresholds lay 1.3 to 6.4 mV above ideal "
         "(model bench at tt), because the trim steps are uneven in a decision (trim_step_min and "
-        "trim_step_max, open). A slice whose offset is beyond the trim range ends at code -32 or +31 with its last decision "
-        "still pointing outward, and the procedure flags it (outcome.flagged, and the last column of the "
-        "report). Such a part must be rejected, because nothing at the outputs shows the residual error.")
+        "trim_step_max, open). A slice whose offset is beyond the trim range ends at code -32 or +31 with its "
+        "last decision still pointing outward, and the procedure flags it (outcome.flagged, and the last "
+        "column of the report). Such a part must be rejected, because nothing at the outputs shows the "
+        "residual error.")
     add("")
 
     add("## Integration notes")
