@@ -66,7 +66,7 @@ nakedflash/trim.py is the same search as the tester's sequence, slice by slice. 
 
 ## Results
 
-Every figure is from the CI run: `.ci/run` on a clean clone of commit 5dd387f, which ended in SIGNOFF OPEN with every miss listed in `signoff/pending`. The transistor rows simulate the extracted slice, and the model, controller and loop rows run on the model and the logic. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
+Every figure is from the CI run: `.ci/run` on a clean clone of commit de7f907, which ended in SIGNOFF OPEN with every miss listed in `signoff/pending`. The transistor rows simulate the extracted slice, and the model, controller and loop rows run on the model and the logic. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -98,26 +98,26 @@ Each bench prints its CPU time as cpu_s, and `python3 scripts/cpu_table.py build
 
 | Bench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| after_trim | 5 | 1236 to 1386 | 109.6 |
-| offsets | 20 | 232 to 314 | 86.2 |
-| codes | 4 | 1030 to 1114 | 71.1 |
-| fixture_agreement | 4 | 930 to 1104 | 67.4 |
-| trim_range | 4 | 535 to 960 | 46.7 |
-| memory | 4 | 443 to 543 | 31.8 |
-| codes_300 | 2 | 921 to 967 | 31.5 |
-| model | 3 | 201 to 250 | 11.3 |
-| delay | 4 | 125 to 160 | 9.5 |
-| ctrl_flow | 1 | 423 | 7.1 |
-| trim_pins | 1 | 253 | 4.2 |
-| bias | 4 | 4 to 5 | 0.3 |
-| ctrl_bench | 1 | 6 | 0.1 |
-| loop | 1 | 5 | 0.1 |
-| ctrl_reset | 1 | 0.2 | 0.0 |
-| all benches | 59 | | 476.8 |
+| after_trim | 5 | 818 to 880 | 71.2 |
+| offsets | 20 | 149 to 215 | 56.8 |
+| fixture_agreement | 4 | 644 to 745 | 46.1 |
+| codes | 4 | 632 to 684 | 43.8 |
+| trim_range | 4 | 267 to 492 | 23.1 |
+| codes_300 | 2 | 584 to 613 | 20.0 |
+| memory | 4 | 268 to 335 | 19.7 |
+| model | 3 | 125 to 133 | 6.5 |
+| delay | 4 | 80 to 91 | 5.6 |
+| ctrl_flow | 1 | 182 | 3.0 |
+| trim_pins | 1 | 137 | 2.3 |
+| bias | 4 | 2 to 3 | 0.2 |
+| ctrl_bench | 1 | 2 | 0.0 |
+| loop | 1 | 2 | 0.0 |
+| ctrl_reset | 1 | 0 | 0.0 |
+| all benches | 59 | | 298.3 |
 
-Runs that share the eight cores take up to 40 % more CPU time than the same run alone (offsets sample 1 took 229 s alone). The benches of the CI run of commit 5dd387f took 476.8 CPU minutes, and the whole run 87 minutes on 8 cores. That run stopped in its tests on a test case file that git ignored, before it printed its own CPU total, so the next commit renames the file.
+The whole CI run of commit de7f907 took 313.4 CPU minutes (311.8 user and 1.6 system, as `.ci/run` prints them for its children) in 54 minutes on 8 cores. The same benches took 476.8 CPU minutes, 60 % more, in the CI run of commit 5dd387f, whose benches differed only in how the model and loop benches call Icarus. The cause of that difference was not measured.
 
-The whole `.ci/run` is therefore about four times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
+The whole `.ci/run` is therefore about 2.6 times the 120 CPU minutes it is meant to stay within. One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s, almost all of it in the 4,900 PSP devices (about 40 ms a Newton iteration), and reading a deck and finding its operating point costs about 40 s. The benches take each DC threshold in the session of the transient that follows, start each bisection from a bracket about the DC threshold plus its usual transient shift, and model the absent slices of a partial rig as one scaled load, which cut the threshold benches by 20 to 40 %. The count of decisions that the locked rows ask for (20 offset samples, 5 after-trim samples, and the code sequence at six corner runs) keeps the total above the budget, and `signoff/pending` lists it as ci_cpu.
 
 ## Setting up and running
 

@@ -80,7 +80,7 @@ The timing plan gives the code pins 3.5 ns after the rising edge. They are valid
 
 ## ci_cpu
 
-The whole `.ci/run` must stay within 120 CPU minutes. It took 460 CPU minutes in the CI run of commit 97ef93f.
+The whole `.ci/run` must stay within 120 CPU minutes. It took 460 CPU minutes in the CI run of commit 97ef93f and 313.4 in the CI run of commit de7f907, whose benches took 298.3 CPU minutes against 476.8 for the same benches in the CI run of commit 5dd387f.
 
 One clock cycle of the fifteen extracted slices costs 20 to 30 CPU s. A run of one extracted slice at tt with the absent slices lumped took 89 accepted time points a cycle, 3.8 Newton iterations a point, and spent 92 % of its time loading the PSP devices (ngspice `rusage`, 10 cycles at +-4 mV about the threshold). About 20 of those points follow the rising edge and 35 the falling edge and the reset, so the step is set by the circuit and not by the step cap. The locked rows ask for about 900 such cycles of the fixture (20 offset samples, 5 after-trim samples at four points of supply and temperature, the code sequence at six corner runs, and the searches of the other benches).
 
